@@ -292,10 +292,11 @@ clk_sel may change only while clk_en has been low for a full cycle of both clock
 Generators
 ----------
 
-lclayout draws the devices, gate poly, contacts and Metal1 of rh_inv_x1 from its schematic and the technology file ``tech/lclayout_sg13g2_rh.py``, which ``python -m surhlatch.template`` writes from the rule table. A post-pass in klayout.db (``surhlatch/drawing.py``) then adds the rails, the taps under them, the guard rings, the side walls, pSD, NWell, the outline and the ring contacts. The lclayout run needs the points below.
+lclayout draws the devices, gate poly, contacts and Metal1 of rh_inv_x1 and rh_buf_x4 from its schematic and the technology file ``tech/lclayout_sg13g2_rh.py``, which ``python -m surhlatch.template`` writes from the rule table. A post-pass in klayout.db (``surhlatch/drawing.py``) then adds the rails, the taps under them, the guard rings, the side walls, pSD, NWell, the outline and the ring contacts. The lclayout run needs the points below.
 
 * lclayout takes the channel type from the first letter of the model name, so the netlist handed to it names the models ``nmos`` and ``pmos``.
 * lclayout orders its devices by object identity, so two runs can mirror the source and drain of a device. The device order and orientation are therefore fixed in the cell file (``[lclayout.placement]``), and a cell drawn by lclayout without one is refused.
+* lclayout is started through ``python -m surhlatch.lclayout_run``, which replaces every ``set()`` of lclayout's modules by an insertion-ordered set and fixes the string hash seed. Its transistor keys and routing nodes are tuples that hold None, and before Python 3.12 ``hash(None)`` is the address of None, so the order of its sets changed from run to run and from interpreter to interpreter. rh_buf_x4 then routed differently under Python 3.11 and 3.13. With the ordered sets it is drawn the same under 3.11, with address randomisation on, and under 3.13, and ``tests/test_lclayout_run.py`` draws it three times in fresh processes and compares the geometry.
 * lclayout's grid cannot be offset by half a site. The drawing is moved right by 0.24 um afterwards, which puts its grid on the site centres and its diffusion 0.57 um from each side edge.
 * Each gate contact lands on the routing row nearest to its device, so the PMOS gate contact of rh_inv_x1 sits at y = 3.78 um, inside the PMOS row and not in the contact row under the N+ ring. Gate poly never crosses a ring.
 

@@ -46,15 +46,6 @@ class LclayoutError(RuntimeError):
     pass
 
 
-def _lclayout():
-    program = Path(sys.executable).with_name("lclayout")
-    if not program.is_file():
-        program = ROOT / ".venv" / "bin" / "lclayout"
-    if not program.is_file():
-        raise LclayoutError("lclayout not found next to the Python interpreter or in .venv")
-    return program
-
-
 def lclayout_netlist(source: Path, target: Path):
     lines = []
     for line in source.read_text().splitlines():
@@ -90,10 +81,8 @@ def run(cell: str, netlist: Path, tech: Path, work: Path, placement=None):
 
     log = work / "lclayout.log"
     log.unlink(missing_ok=True)
-    # lclayout's router walks sets of objects hashed by address, so address-space
-    # randomisation is switched off for its process to make two runs route alike
     command = [
-        "setarch", "-R", str(_lclayout()), "--cell", cell, "--netlist", str(renamed), "--tech", str(tech),
+        sys.executable, "-m", "surhlatch.lclayout_run", "--cell", cell, "--netlist", str(renamed), "--tech", str(tech),
         "--output-dir", str(work), "--debug-output-dir", str(work),
         "--placement-file", str(work / "placement.json"), "--verbose", "--log", str(log),
     ]
@@ -103,7 +92,8 @@ def run(cell: str, netlist: Path, tech: Path, work: Path, placement=None):
     if placement:
         placement_file(cell, placement, work / "placement.json")
     start = time.monotonic()
-    environment = dict(os.environ, PYTHONHASHSEED="0")
+    # fixed string hashes, and this tree's package ahead of any installed copy
+    environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
     result = subprocess.run(command, cwd=work, capture_output=True, text=True, env=environment)
     seconds = time.monotonic() - start
     (work / "lclayout.out").write_text(result.stdout + result.stderr)

@@ -1,7 +1,7 @@
 import argparse
-import os
 import sys
 
+from surhlatch import cores
 from surhlatch.cellfile import CELLS, CellFileError
 from surhlatch.characterise import CharacteriseError, conditions
 from surhlatch.characterise.liberty import assemble
@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surhlatch.characterise")
     parser.add_argument("cells", nargs="*", metavar="CELL")
     parser.add_argument("--corner", action="append", metavar="NAME", help="default: every corner")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, metavar="N")
+    parser.add_argument("--jobs", type=int, default=cores(), metavar="N")
     parser.add_argument("--build", default=BUILD, metavar="DIR",
                         help="folder that holds extracted/ and receives char/ (default: build)")
     parser.add_argument("--cell-files", default=CELLS, metavar="DIR", help="folder of the cell files (default: cells)")

@@ -1,5 +1,4 @@
 import json
-import os
 import shutil
 import time
 from dataclasses import dataclass
@@ -7,7 +6,7 @@ from functools import partial
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from surhlatch import ROOT, cellfile as cellfiles
+from surhlatch import ROOT, cellfile as cellfiles, cores
 from surhlatch.characterise import CharacteriseError, combinational, conditions, latch, leakage, logic
 from surhlatch.characterise.conditions import significant
 from surhlatch.characterise.search import worst
@@ -208,7 +207,7 @@ def capacitances(cell, arc_list, reduced, context, extra=None):
 
 def characterise(name, corner, jobs=None, build=BUILD, cells=cellfiles.CELLS):
     started = time.monotonic()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     cell = cellfiles.read(name, cells)
     context = f"{name} at {corner.name}"
     netlist = read_netlist(netlist_path(build, name), cell)

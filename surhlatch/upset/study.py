@@ -1,11 +1,10 @@
 import json
-import os
 import shutil
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from surhlatch import ROOT, cellfile, rules, template
+from surhlatch import ROOT, cellfile, cores, rules, template
 from surhlatch.characterise import CharacteriseError
 from surhlatch.characterise.spice import read_netlist
 from surhlatch.upset import UpsetError, bench, subject as subjects
@@ -102,7 +101,7 @@ class Cell:
 def run(names, corners, jobs=None, build=BUILD, cells=cellfile.CELLS, fixtures=subjects.FIXTURES,
         overshoot=True, write=True):
     started = time.monotonic()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     build = Path(build)
     loaded = {name: Cell(name, build, cells, fixtures) for name in dict.fromkeys(names)}
     load = netlist_path(build, bench.LOAD_CELL)

@@ -8,8 +8,10 @@ Every view is built from source. One rule table (`template/rules.toml`) fixes th
 
 On a fresh machine, from the project's root:
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e .
+    python3 -m venv .venv && . .venv/bin/activate && pip install -c constraints.txt -e .
     make
+
+Python 3.11 to 3.13 are supported. `constraints.txt` pins every package, and the layouts that lclayout draws are the same under Python 3.11 and 3.13 (section Generators of the library description).
 
 `make` builds the library from source and signs it off. `make test` builds every cell, runs the project's unit tests and then the sign-off, and is the command that CI runs (`.ci/run`, which also installs what it uses).
 
