@@ -1,8 +1,29 @@
 set out $::env(BLOCK_OUT)
 set rows $::env(BLOCK_ROWS)
 set tap_master $::env(BLOCK_TAP)
+set top [expr {[info exists ::env(BLOCK_TOP)] ? $::env(BLOCK_TOP) : "surhlatch_block"}]
+set percent [expr {[info exists ::env(BLOCK_UTILISATION)] ? [string trim $::env(BLOCK_UTILISATION)] : ""}]
+set stop [expr {[info exists ::env(BLOCK_STOP)] ? $::env(BLOCK_STOP) : ""}]
 set seed 1
 set spare_sites 3
+
+# settings
+if {![string is integer -strict $rows] || $rows < 1} {
+  utl::error FLW 3 "BLOCK_ROWS '$rows' is not a whole number of rows"
+}
+set utilisation ""
+if {$percent ne ""} {
+  if {![regexp {^[0-9]+(\.[0-9]+)?$} $percent]} {
+    utl::error FLW 4 "BLOCK_UTILISATION '$percent' is not a percentage"
+  }
+  set utilisation [scan $percent %f]
+  if {$utilisation <= 0 || $utilisation >= 100} {
+    utl::error FLW 5 "BLOCK_UTILISATION $percent% lies outside the range above 0% and below 100%"
+  }
+}
+if {$stop ni {"" floorplan place}} {
+  utl::error FLW 6 "BLOCK_STOP '$stop' is neither floorplan nor place"
+}
 
 set_thread_count $::env(NUM_CORES)
 source $::env(BLOCK_TRACKS)
@@ -13,11 +34,13 @@ foreach lef $::env(BLOCK_LEFS) {
   read_lef $lef
 }
 read_verilog $::env(BLOCK_NETLIST)
-link_design surhlatch_block
+link_design $top
 
 # floorplan
-# Each row has a few sites to spare, which filler_placement closes with rh_fill cells after the
-# cells are packed, because an open gap leaves NWell and pSD spacing errors between the cells.
+# Without a utilisation each row has a few sites to spare, which filler_placement closes with
+# rh_fill cells after the cells are packed, because an open gap leaves NWell and pSD spacing
+# errors between the cells. With one, the rows are made just long enough for the cells to fill
+# that share of them between the row-end taps.
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set site_units [expr {round($template_site_width * $dbu)}]
@@ -27,10 +50,24 @@ foreach inst [$block getInsts] {
 }
 set tap_sites [expr {[[[ord::get_db] findMaster $tap_master] getWidth] / $site_units}]
 set widest 0
+set widest_master ""
 foreach inst [$block getInsts] {
-  set widest [expr {max($widest, [[$inst getMaster] getWidth] / $site_units)}]
+  set width [expr {[[$inst getMaster] getWidth] / $site_units}]
+  if {$width > $widest} {
+    set widest $width
+    set widest_master [[$inst getMaster] getName]
+  }
 }
-set row_sites [expr {max(($cell_sites + $rows - 1) / $rows, $widest) + $spare_sites}]
+if {$utilisation eq ""} {
+  set row_sites [expr {max(($cell_sites + $rows - 1) / $rows, $widest) + $spare_sites}]
+} else {
+  set row_sites [expr {int(ceil($cell_sites * 100.0 / ($rows * $utilisation)))}]
+  if {$widest > $row_sites} {
+    utl::error FLW 7 "$widest_master ($widest sites) is wider than a row of $row_sites sites at $percent% in $rows rows"
+  }
+}
+set filled [format %.2f [expr {100.0 * $cell_sites / ($rows * $row_sites)}]]
+utl::info FLW 8 "rows: $rows of $row_sites sites between the taps, cells: $cell_sites sites, utilisation $filled%"
 set core_width [expr {($row_sites + 2 * $tap_sites) * $template_site_width}]
 set core_height [expr {$rows * $template_row_height}]
 
@@ -63,6 +100,11 @@ add_pdn_stripe -grid core -layer Metal2 -width $template_rail_width \
   -pitch [expr {2 * $core_width}] -number_of_straps 1 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal2}
 pdngen
+if {$stop eq "floorplan"} {
+  write_db $out/2_floorplan.odb
+  write_def $out/2_floorplan.def
+  exit
+}
 
 # placement
 set_routing_layers -signal Metal2-Metal4
@@ -70,8 +112,9 @@ global_placement -skip_io -density 1.0
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 1.0
 
-# The core is full, where detailed_placement's diamond search strands cells, so the rows are filled
-# in the global placement's order first and detailed placement only checks and improves them.
+# Without a utilisation the core is full, where detailed_placement's diamond search strands cells,
+# so the rows are filled in the global placement's order first and detailed placement only checks
+# and improves them.
 proc pack_rows {block tap_width} {
   set rows [lsort -command {apply {{a b} {
     expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}
@@ -107,15 +150,25 @@ proc pack_rows {block tap_width} {
     }
   }
   if {[llength $cells] > 0} {
-    utl::error FLW 2 "[llength $cells] cells do not fit the rows"
+    utl::error FLW 2 "[llength $cells] cells do not fit the rows, which BLOCK_UTILISATION can lengthen"
   }
 }
-pack_rows $block [[[ord::get_db] findMaster $tap_master] getWidth]
-detailed_placement
+if {$utilisation eq ""} {
+  pack_rows $block [[[ord::get_db] findMaster $tap_master] getWidth]
+}
+if {[catch detailed_placement]} {
+  utl::error FLW 9 "detailed placement found no legal place for every cell in $rows rows of $row_sites sites\
+    (utilisation $filled%), so BLOCK_UTILISATION must be lower or BLOCK_ROWS changed"
+}
 improve_placement -random_seed $seed
 optimize_mirroring
 filler_placement {rh_fill_x2 rh_fill_x1}
 check_placement -verbose
+if {$stop eq "place"} {
+  write_db $out/3_place.odb
+  write_def $out/3_place.def
+  exit
+}
 
 # routing
 global_route
