@@ -289,6 +289,67 @@ Clock switching
 
 clk_sel may change only while clk_en has been low for a full cycle of both clocks, and clk_en must stay low for a full cycle after it. The sign-off bench ``benches/clock_switch.sp`` feeds rh_ckmux2_x1 into rh_icg_x1, loads GCLK with four rh_inv_x1 inputs, and changes clk_sel at the instant clk0 falls and clk1 rises (the two edges 0 ps apart). With the enable low, GCLK must stay below 10% of VDD between 15 and 35 ns, which ``signoff run`` holds at both corners (spec row gclk_glitch_enable_low). With the enable high, the same switch merged the last high phase of clk0 and the first of clk1 into one GCLK pulse of 9993 ps at typ_1p20V_25C, with no runt. That is the known behaviour of a plain clock mux, recorded by the stretch row gclk_narrowest_enable_high and never a pass mark.
 
+Test block
+----------
+
+``make block`` places and routes ``flow/block/block.v`` with OpenROAD and streams its GDS into ``build/block/``, where the routed check of ``signoff run`` reads it. The netlist holds every row cell: rh_ckmux2_x1 into rh_icg_x1 and rh_buf_x4 as the clock path, a chain of rh_inv_x1 into rh_latp_x1 as the data path, both tie cells and both fillers. rh_tap ends every row, and one Metal2 strap of each supply runs over the row-end taps (VSS on the left, VDD on the right). Rows alternate in orientation, and the routing uses Metal2 to Metal4.
+
+The flow takes its settings from make variables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Meaning
+   * - BLOCK_NETLIST
+     - flow/block/block.v
+     - structural Verilog of row cells
+   * - BLOCK_TOP
+     - surhlatch_block
+     - top module of the netlist
+   * - BLOCK_ROWS
+     - 2
+     - number of rows
+   * - BLOCK_UTILISATION
+     - (empty)
+     - share of the row area filled by the cells, in percent, above 0 and below 100
+   * - BLOCK_DIR
+     - build/block
+     - output folder
+   * - BLOCK_LEF_DIR
+     - build/lef
+     - folder of the cell LEF
+   * - NUM_CORES
+     - all cores
+     - OpenROAD threads
+
+The utilisation is the area of the netlist's instances over the row area between the row-end taps, so the taps and the fillers that the flow adds are not counted. With BLOCK_UTILISATION set to U, each of the R rows is given ceil(100 S / (R U)) sites between its taps, where S is the width of the instances in sites. The block therefore never exceeds U and falls short of it by less than one site per row. Global placement spreads the cells, detailed placement legalises them, and rh_fill_x2 and rh_fill_x1 close every gap, because an open gap leaves NWell and pSD spacing errors between two cells.
+
+With BLOCK_UTILISATION empty the rows hold the cells' sites in equal shares plus three spare sites, and the cells are packed row by row in the order of global placement before detailed placement. This is the floorplan of the test block, whose 152 sites of instances lie in two rows of 79 sites (96.20%). Detailed placement alone strands cells in so full a core. The flow prints the rows and the utilisation reached as FLW-0008, and the figures here are those of ``make block`` on this netlist.
+
+``make block-floorplan`` stops after the power grid and writes ``2_floorplan.odb`` and ``2_floorplan.def``. ``make block-place`` stops after the fillers and the placement check and writes ``3_place.odb`` and ``3_place.def``. A setting that the cells cannot meet stops the flow with one of the errors below and is never adjusted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Cause
+   * - FLW-0003
+     - BLOCK_ROWS is not a whole number above 0
+   * - FLW-0004
+     - BLOCK_UTILISATION is not a plain decimal number (for example abc, 70% or -5)
+   * - FLW-0005
+     - BLOCK_UTILISATION is 0 or less, or 100 or more
+   * - FLW-0007
+     - the widest instance is wider than a row at the given utilisation
+   * - FLW-0009
+     - detailed placement found no legal place for every instance (the test block in two rows at 99.9%, which gives 98.70%)
+   * - FLW-0002
+     - without BLOCK_UTILISATION, the packed rows cannot hold every instance
+
+``python -m surhlatch.block netlist OUT --count N`` writes a test netlist of N instances that takes the row cells of the sign-off configuration's cell list in turn, so the counts of any two row cells differ by one at most. Every input is connected to the oldest output that has no load yet, or to a block input when there is none. ``tests/test_block.py`` places 224 instances of it (2713 sites) in 18 rows at 70%, which gives rows of 216 sites and 69.78%, and checks that every instance lies on a site of its row and that every row is closed from tap to tap.
+
 Generators
 ----------
 

@@ -27,12 +27,19 @@ Single steps are targets of their own, so a change rebuilds only what it touches
 | `make characterise` | the project's own ngspice characterisation, Liberty for both corners in `build/lib/` |
 | `make models` | Verilog models with specify blocks from the typical Liberty |
 | `make block` | places and routes the test block with OpenROAD and streams its GDS |
+| `make block-floorplan`, `make block-place` | runs the block flow up to its floorplan or its placement only |
 | `make rules`, `make rules-block` | the project's own rule deck (guard rings, storage-node separation) on cells, abutted pairs and the block |
 | `make datasheets` | one page per cell in `build/doc/` |
 | `make upset` | the upset study, `build/upset/upset.rst`, with one kit cell recomputed against its fixture |
 | `make views` | copies the built LEF, Liberty, Verilog, technology files, datasheets and upset report over the committed ones |
 | `make signoff` | `signoff run signoff/surhlatch.toml` |
 | `make unit` | the unit tests |
+
+The block flow places any structural netlist of row cells. `BLOCK_UTILISATION` sets the share of the row area between the row-end taps that the cells fill, in percent, above 0 and below 100. Left empty, as by default, the rows hold the cells with three sites to spare, which is the floorplan of the test block. For example,
+
+    make block BLOCK_NETLIST=top.v BLOCK_TOP=top BLOCK_ROWS=18 BLOCK_UTILISATION=70 BLOCK_DIR=build/top
+
+places and routes the module top of `top.v` into `build/top/`. Every setting and the flow's error messages are given in the library description (section Test block).
 
 Committed views (`lef/`, `lib/`, `verilog/`, `tech/`, `doc/datasheets/`, `doc/upset.rst`) must equal the rebuilt ones, which the sign-off compares. After a change, run `make views` and commit the result.
 
