@@ -66,9 +66,10 @@ def row_cells(config=CONFIG, cells=cellfile.CELLS):
         raise BlockError(f"{config}: not found")
     try:
         with open(config, "rb") as handle:
-            names = tomllib.load(handle).get("library", {}).get("cells")
+            library = tomllib.load(handle).get("library")
     except tomllib.TOMLDecodeError as error:
         raise BlockError(f"{config}: garbled configuration ({error})") from error
+    names = library.get("cells") if isinstance(library, dict) else None
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise BlockError(f"{config}: [library] cells must be a list of cell names")
     try:

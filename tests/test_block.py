@@ -226,6 +226,8 @@ def test_stress_netlist_chains_outputs_into_inputs(tmp_path):
     (None, "not found"),
     ("[library\ncells = 1\n", "garbled"),
     ("[library]\ncells = []\n", "list of cell names"),
+    ("library = 1\n", "list of cell names"),
+    ('[other]\ncells = ["rh_inv_x1"]\n', "list of cell names"),
     ('[library]\ncells = ["rh_nocell_x1"]\n', "cell file not found"),
 ])
 def test_stress_netlist_refuses_a_bad_configuration(tmp_path, text, message):
