@@ -324,7 +324,7 @@ The flow takes its settings from make variables.
      - all cores
      - OpenROAD threads
 
-The utilisation is the area of the netlist's instances over the row area between the row-end taps, so the taps and the fillers that the flow adds are not counted. With BLOCK_UTILISATION set to U, each of the R rows is given ceil(100 S / (R U)) sites between its taps, where S is the width of the instances in sites. The block therefore never exceeds U and falls short of it by less than one site per row. Global placement spreads the cells, detailed placement legalises them, and rh_fill_x2 and rh_fill_x1 close every gap, because an open gap leaves NWell and pSD spacing errors between two cells.
+The utilisation is the area of the netlist's instances over the row area between the row-end taps, so the taps and the fillers that the flow adds are not counted. With BLOCK_UTILISATION set to U, each of the R rows is given ceil(100 S / (R U)) sites between its taps, where S is the width of the instances in sites. The utilisation reached therefore never exceeds U, and each row is less than one site longer than U alone would make it. Global placement spreads the cells, detailed placement legalises them, and rh_fill_x2 and rh_fill_x1 close every gap, because an open gap leaves NWell and pSD spacing errors between two cells.
 
 With BLOCK_UTILISATION empty the rows hold the cells' sites in equal shares plus three spare sites, and the cells are packed row by row in the order of global placement before detailed placement. This is the floorplan of the test block, whose 152 sites of instances lie in two rows of 79 sites (96.20%). Detailed placement alone strands cells in so full a core. The flow prints the rows and the utilisation reached as FLW-0008, and the figures here are those of ``make block`` on this netlist.
 
@@ -348,7 +348,7 @@ With BLOCK_UTILISATION empty the rows hold the cells' sites in equal shares plus
    * - FLW-0002
      - without BLOCK_UTILISATION, the packed rows cannot hold every instance
 
-``python -m surhlatch.block netlist OUT --count N`` writes a test netlist of N instances that takes the row cells of the sign-off configuration's cell list in turn, so the counts of any two row cells differ by one at most. Every input is connected to the oldest output that has no load yet, or to a block input when there is none. ``tests/test_block.py`` places 224 instances of it (2713 sites) in 18 rows at 70%, which gives rows of 216 sites and 69.78%, and checks that every instance lies on a site of its row and that every row is closed from tap to tap.
+``python -m surhlatch.block netlist OUT --count N`` writes a test netlist of N instances that takes the row cells of the sign-off configuration's cell list in turn, so the counts of any two row cells differ by one at most. Every input is connected to the oldest output that has no load yet, or to a block input when there is none. ``tests/test_block.py`` places 224 instances of it (2713 sites) in 18 rows at 70%, which gives rows of 216 sites and 69.78%. The test requires a figure above 69% and at most 70%, every instance on a site of its row and every row closed from tap to tap.
 
 Generators
 ----------
