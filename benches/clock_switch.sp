@@ -36,6 +36,9 @@ run
 linearize v(gclk_low) v(gclk_high)
 wrdata gclk_low.txt v(gclk_low)
 wrdata gclk_high.txt v(gclk_high)
+* ngspice -b runs the analysis again after the control block unless it quits here, and the
+* second run prints every measure twice and fails the param measure
+quit
 .endc
 
 .end

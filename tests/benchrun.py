@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def run_deck(deck, netlist, folder, names):
-    """Runs a plain ngspice deck of benches/ in folder and returns its named figures."""
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing, run `signoff extract signoff/surhlatch.toml` from {ROOT}")
+def run_deck(deck, netlists, folder, names):
+    """Runs a plain ngspice deck in folder and returns its named figures; netlists is one path or a list."""
+    for netlist in [netlists] if isinstance(netlists, Path) else netlists:
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} is missing, run `signoff extract signoff/surhlatch.toml` from {ROOT}")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT")
