@@ -166,8 +166,8 @@ def read(name, cells=CELLS):
             raise CellFileError(f"{path}: pin {pin} has direction {kind!r}")
     function = head.get("function", "")
     latch = data.get("latch", {})
-    if latch and (set(latch) != {"enable", "data_in"} or latch["enable"].lstrip("!") not in pins
-                  or latch["data_in"] not in pins):
+    if latch and (set(latch) != {"enable", "data_in"} or not all(isinstance(value, str) for value in latch.values())
+                  or latch["enable"].lstrip("!") not in pins or latch["data_in"] not in pins):
         raise CellFileError(f"{path}: [latch] needs enable and data_in, each a pin of the cell")
     if role == "logic" and not function and not latch:
         raise CellFileError(f"{path}: a logic cell needs cell.function or a [latch] table")

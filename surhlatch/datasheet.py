@@ -1,11 +1,14 @@
 import argparse
 import bisect
 import os
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import sympy
+from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 from liberty.types import select_cell
 
@@ -33,6 +36,13 @@ TIME = {"1ns": 1000.0, "1ps": 1.0}
 CAPACITANCE = {"pf": 1000.0, "ff": 1.0}
 VOLTAGE = {"1V": 1.0, "1mV": 1e-3}
 LEAKAGE = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6, "1mW": 1e9}
+
+
+# latch state in the Liberty functions, and the clock level at which each gating kind's latch is transparent
+STATE = "IQ"
+SIGNAL = re.compile(r"^\s*(!?)\s*([A-Za-z_]\w*)\s*$")
+GATING = {"latch_posedge": 0, "latch_negedge": 1}
+LEVELS = {"L": 0, "H": 1}
 
 
 class DatasheetError(ValueError):
@@ -303,6 +313,198 @@ def render(gds, layers, png):
     view.save_image_with_options(str(png), width, height, 0, 0, 0, frame, False)
 
 
+@dataclass(frozen=True)
+class Storage:
+    """A latch or a clock gate's latch as the cell file and the Liberty state it."""
+    enable: str
+    level: int
+    data: str
+    output: str
+    table: tuple
+    resets: tuple = ()
+    gating: str = ""
+
+    def value(self, enable, stored):
+        return dict(self.table)[(enable, stored)]
+
+
+def _signal(text, inputs, what):
+    match = SIGNAL.match(text) if isinstance(text, str) else None
+    if not match or match.group(2) not in inputs:
+        raise DatasheetError(f"{what} {text!r} is no input pin, plain or inverted with !")
+    return match.group(2), 0 if match.group(1) else 1
+
+
+def _flag(pin, name):
+    return pin[name] is not None and _text(pin[name]) == "true"
+
+
+def _statetable_level(group, enable, data):
+    """Enable level at which the clock gate's statetable follows the data input."""
+    tables = group.get_groups("statetable")
+    if len(tables) != 1 or len(tables[0].args) != 2 or tables[0]["table"] is None:
+        raise DatasheetError(f"needs one statetable with inputs, state and table, found {len(tables)}")
+    names = _text(tables[0].args[0]).split()
+    if sorted(names) != sorted([enable, data]) or _text(tables[0].args[1]) != STATE:
+        raise DatasheetError(f"statetable on {names} and {_text(tables[0].args[1])}, not on {enable}, {data} "
+                             f"and {STATE}")
+    follows, holds = set(), set()
+    for row in _text(tables[0]["table"]).split(","):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != 2 or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise DatasheetError(f"statetable row {row.strip()!r} is not understood")
+        levels, following = dict(zip(names, parts[0])), parts[2][0]
+        if levels[enable] in LEVELS and levels[data] in LEVELS and following == levels[data]:
+            follows.add((levels[enable], levels[data]))
+        elif levels[enable] in LEVELS and levels[data] == "-" and following == "N":
+            holds.add(levels[enable])
+        else:
+            raise DatasheetError(f"statetable row {row.strip()!r} is not understood")
+    open_levels = {level for level, _ in follows}
+    if (len(open_levels) != 1 or {value for _, value in follows} != set(LEVELS)
+            or holds != set(LEVELS) - open_levels):
+        raise DatasheetError("statetable does not follow the data at one enable level and hold at the other")
+    return LEVELS[open_levels.pop()]
+
+
+def liberty_storage(library, group, name, outputs):
+    """Enable, transparent level, data input and resets of a latch or clock gate in the Liberty."""
+    where = f"{library.path}: {name}"
+    pins = _pins(group)
+    inputs = [pin for pin, item in pins.items() if item["direction"] is not None
+              and _text(item["direction"]) == "input"]
+    latches = group.get_groups("latch")
+    gating = group["clock_gating_integrated_cell"]
+    try:
+        if latches and gating is not None:
+            raise DatasheetError("has both a latch group and clock_gating_integrated_cell")
+        resets = []
+        if latches:
+            if len(latches) != 1 or latches[0]["enable"] is None or latches[0]["data_in"] is None:
+                raise DatasheetError(f"needs one latch group with enable and data_in, found {len(latches)}")
+            latch = latches[0]
+            enable, level = _signal(_text(latch["enable"]), inputs, "latch enable")
+            data, plain = _signal(_text(latch["data_in"]), inputs, "latch data_in")
+            if not plain:
+                raise DatasheetError(f"latch data_in {_text(latch['data_in'])} is inverted")
+            for reset in ("clear", "preset"):
+                if latch[reset] is not None:
+                    resets.append((reset, *_signal(_text(latch[reset]), inputs, f"latch {reset}")))
+            kind = ""
+        elif gating is not None:
+            kind = _text(gating)
+            if kind not in GATING:
+                raise DatasheetError(f"clock_gating_integrated_cell {kind!r} is not one of {sorted(GATING)}")
+            roles = {}
+            for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+                flagged = [pin for pin, item in pins.items() if _flag(item, flag)]
+                if len(flagged) != 1:
+                    raise DatasheetError(f"{len(flagged)} pins carry {flag}, not one")
+                roles[flag] = flagged[0]
+            enable, data = roles["clock_gate_clock_pin"], roles["clock_gate_enable_pin"]
+            if roles["clock_gate_out_pin"] not in outputs:
+                raise DatasheetError(f"clock_gate_out_pin {roles['clock_gate_out_pin']} is not the output {outputs}")
+            level = _statetable_level(group, enable, data)
+            if level != GATING[kind]:
+                raise DatasheetError(f"{kind} gates with a latch transparent while the clock is "
+                                     f"{GATING[kind]}, its statetable follows at {level}")
+        else:
+            raise DatasheetError("has neither a latch group nor clock_gating_integrated_cell")
+
+        if len(outputs) != 1:
+            raise DatasheetError(f"a latch needs one output, not {outputs}")
+        pin = pins.get(outputs[0])
+        text = None if pin is None else pin["function"] or pin["state_function"]
+        if text is None:
+            raise DatasheetError(f"output {outputs[0]} has neither function nor state_function")
+        table = _truth_table(_text(text), enable)
+    except DatasheetError as error:
+        raise DatasheetError(f"{where}: {error}") from error
+    return Storage(enable=enable, level=level, data=data, output=outputs[0], table=table,
+                   resets=tuple(resets), gating=kind)
+
+
+def _truth_table(text, enable):
+    """Output level for each enable level and stored value."""
+    try:
+        parsed = parse_boolean_function(text)
+    except Exception as error:
+        raise DatasheetError(f"function {text!r} does not parse ({error})") from error
+    strangers = sorted(str(symbol) for symbol in parsed.free_symbols if str(symbol) not in (enable, STATE))
+    if strangers:
+        raise DatasheetError(f"function {text!r} names {strangers} besides {enable} and {STATE}")
+    table = []
+    for level in (0, 1):
+        for stored in (0, 1):
+            value = parsed.subs({sympy.Symbol(enable): bool(level), sympy.Symbol(STATE): bool(stored)})
+            table.append(((level, stored), int(value == sympy.true)))
+    return tuple(table)
+
+
+def storage(cell, libraries, groups):
+    """The cell's latch, read from its cell file and from the Liberty of every corner, which must agree."""
+    path = cell.folder / f"{cell.name}.toml"
+    inputs = cell.inputs()
+    try:
+        enable, level = _signal(cell.latch.get("enable"), inputs, "latch enable")
+        data, plain = _signal(cell.latch.get("data_in"), inputs, "latch data_in")
+    except DatasheetError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if not plain or data == enable:
+        raise DatasheetError(f"{path}: latch data_in {cell.latch['data_in']!r} must be a plain input other "
+                             f"than the enable")
+    found = None
+    for corner, library in libraries.items():
+        stated = liberty_storage(library, groups[corner], cell.name, cell.outputs())
+        if (stated.enable, stated.level, stated.data) != (enable, level, data):
+            raise DatasheetError(f"{library.path}: {cell.name} has the enable {stated.enable} transparent at "
+                                 f"{stated.level} and the data input {stated.data}, its cell file "
+                                 f"{enable} at {level} and {data}")
+        if cell.function and _truth_table(cell.function, enable) != stated.table:
+            raise DatasheetError(f"{library.path}: the output function of {cell.name} differs from "
+                                 f"cell.function {cell.function!r}")
+        if found is not None and stated != found:
+            raise DatasheetError(f"{library.path}: the latch of {cell.name} differs from the other corner's")
+        found = stated
+    unused = sorted(set(inputs) - {enable, data} - {pin for _, pin, _ in found.resets})
+    if unused:
+        raise DatasheetError(f"{cell.name}: inputs {unused} are neither enable, data_in nor a reset of the latch")
+    return found
+
+
+def _phase(latch, level):
+    """What the output does while the enable is at level."""
+    values = [latch.value(level, stored) for stored in (0, 1)]
+    if values[0] == values[1]:
+        return str(values[0])
+    inverse = "the inverse of " if values == [1, 0] else ""
+    if level == latch.level:
+        return f"follows {inverse}{latch.data}"
+    edge = "falling" if latch.level else "rising"
+    value = f"the value of {inverse}{latch.data} at the {edge} edge of {latch.enable}"
+    following = [latch.value(latch.level, stored) for stored in (0, 1)]
+    return f"holds {value}" if following[0] != following[1] else value
+
+
+def function_lines(latch):
+    resets = [pin for _, pin, _ in latch.resets]
+    header = resets + [latch.enable, "Latch", latch.output]
+    rows = []
+    for kind, pin, active in latch.resets:
+        values = {latch.value(level, 1 if kind == "preset" else 0) for level in (0, 1)}
+        if len(values) != 1:
+            raise DatasheetError(f"the output of a {kind} latch depends on {latch.enable}")
+        rows.append([str(other_active if other_pin == pin else 1 - other_active)
+                     for _, other_pin, other_active in latch.resets]
+                    + ["any", "cleared" if kind == "clear" else "set", str(values.pop())])
+    for level, name in ((latch.level, "transparent"), (1 - latch.level, "opaque")):
+        rows.append([str(1 - active) for _, _, active in latch.resets] + [str(level), name, _phase(latch, level)])
+    groups = "statetable and clock gate pins" if latch.gating else "latch group"
+    lines = section("Function") + list_table(header, rows)
+    return lines + [f"The table is read from the [latch] table of the cell file and from the {groups} "
+                    "of the Liberty at both corners, which agree.", ""]
+
+
 def datasheet_section(cell):
     path = cell.folder / f"{cell.name}.toml"
     with open(path, "rb") as handle:
@@ -377,8 +579,9 @@ class Generator:
             kit = {corner: self.kit(corner) for corner in CORNERS}
             kit_cells = {corner: kit[corner].cell(kit_name) for corner in CORNERS}
 
+        latch = storage(cell, own, own_cells) if cell.latch else None
         lines = [HEADER, "", name, "=" * len(name), ""]
-        lines += self.summary(cell, kit_name)
+        lines += self.summary(cell, kit_name, latch)
         lines += [f".. image:: ../../build/doc/{name}.png", f"   :alt: layout of {name}", "   :height: 8cm", ""]
         lines += [f"The picture shows build/gds/{name}.gds, which ``make cells`` draws, "
                   "with the kit's layer properties (sg13g2.lyp).", ""]
@@ -388,6 +591,8 @@ class Generator:
             for paragraph in paragraphs:
                 lines += [paragraph, ""]
         lines += self.pin_table(cell, own, own_cells)
+        if latch:
+            lines += function_lines(latch)
         lines += section("Size")
         lines += list_table(["Width (um)", "Height (um)", "Area (um2)"],
                             [[_round(width, 2), _round(height, 2), _round(width * height, 2)]])
@@ -404,16 +609,29 @@ class Generator:
             lines += self.arc_tables(name, found, own, own_cells, kit_name, kit, kit_cells, kit_pins)
         return "\n".join(lines).rstrip("\n") + "\n"
 
-    def summary(self, cell, kit_name):
-        if cell.function:
+    def summary(self, cell, kit_name, latch=None):
+        if latch and latch.gating:
+            text = (f"{cell.name} is an integrated clock gate ({latch.gating} in Liberty) with the clock "
+                    f"{latch.enable}, the enable {latch.data} and the gated clock {latch.output}.")
+            anded = tuple(((level, stored), level & stored) for level in (0, 1) for stored in (0, 1))
+            if latch.table == anded:
+                text += (f" {latch.output} = {latch.enable} AND {latch.data}, with {latch.data} "
+                         f"latched while {latch.enable} = {latch.level}.")
+            text += (f" The latch is transparent while {latch.enable} = {latch.level} and opaque while "
+                     f"{latch.enable} = {1 - latch.level}.")
+        elif latch:
+            text = (f"{cell.name} is a {'positive' if latch.level else 'negative'} latch with the data input "
+                    f"{latch.data}, the enable {latch.enable} and the output {latch.output}. It is transparent "
+                    f"while {latch.enable} = {latch.level} and opaque while {latch.enable} = {1 - latch.level}.")
+            for kind, pin, active in latch.resets:
+                text += (f" {pin} is an active-{'high' if active else 'low'} "
+                         f"{'reset' if kind == 'clear' else 'set'} input.")
+        elif cell.function:
             outputs = cell.outputs()
             function = cell.function
             if len(outputs) == 1 and "=" not in function:
                 function = f"{outputs[0]} = {function}"
             text = f"{cell.name} is a {cell.role} cell with the function {function}."
-        elif getattr(cell, "latch", None):
-            text = (f"{cell.name} is a latch with the data input {cell.latch['data_in']} "
-                    f"and the enable {cell.latch['enable']}.")
         else:
             text = f"{cell.name} is a {cell.role} cell without a logic function."
         if kit_name:

@@ -187,3 +187,125 @@ def test_picture_is_written(case, tmp_path):
     datasheet.Generator(sources(case)).write("case_inv", out)
     assert (out / "case_inv.rst").is_file()
     assert (out / "case_inv.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+LATCH = """[cell]
+name = "{name}"
+generator = "klayout.db"
+function = "{function}"
+
+[pins]
+{pins}
+VDD = "power"
+VSS = "ground"
+
+[latch]
+{latch}
+"""
+
+
+def latch_case(folder, name, inputs, output, latch, function="IQ"):
+    pins = "\n".join(f'{pin} = "input"' for pin in inputs) + f'\n{output} = "output"'
+    text = LATCH.format(name=name, function=function, pins=pins, latch=latch)
+    (folder / "cells" / name).mkdir(parents=True, exist_ok=True)
+    (folder / "cells" / name / f"{name}.toml").write_text(text)
+    ports = " ".join(inputs + [output, "VDD", "VSS"])
+    (folder / "cells" / name / f"{name}.cdl").write_text(f".SUBCKT {name} {ports}\n.ENDS\n")
+    layout(folder, name)
+
+
+def function_rows(page):
+    lines = page.splitlines()
+    start = lines.index("   :header-rows: 1", lines.index("Function")) + 2
+    rows = []
+    for line in lines[start:lines.index("", start)]:
+        if line.startswith("   * -"):
+            rows.append([])
+        rows[-1].append(line.removeprefix("   * -").removeprefix("     -").strip())
+    return rows
+
+
+def test_positive_latch(tmp_path):
+    latch_case(tmp_path, "case_latp", ["D", "CLK"], "Q", 'enable = "CLK"\ndata_in = "D"')
+    page = datasheet.Generator(sources(tmp_path)).page("case_latp")
+    assert ("case_latp is a positive latch with the data input D, the enable CLK and the output Q. "
+            "It is transparent while CLK = 1 and opaque while CLK = 0.") in page
+    assert "function" not in page.split("Pins")[0]
+    assert function_rows(page) == [["CLK", "Latch", "Q"], ["1", "transparent", "follows D"],
+                                   ["0", "opaque", "holds the value of D at the falling edge of CLK"]]
+
+
+def test_negative_latch(tmp_path):
+    latch_case(tmp_path, "case_latn", ["D", "CLKN"], "Q", 'enable = "!CLKN"\ndata_in = "D"')
+    page = datasheet.Generator(sources(tmp_path)).page("case_latn")
+    assert "case_latn is a negative latch" in page
+    assert "It is transparent while CLKN = 0 and opaque while CLKN = 1." in page
+    assert function_rows(page) == [["CLKN", "Latch", "Q"], ["0", "transparent", "follows D"],
+                                   ["1", "opaque", "holds the value of D at the rising edge of CLKN"]]
+
+
+def test_latch_with_active_low_reset(tmp_path):
+    latch_case(tmp_path, "case_latrn", ["D", "CLK", "RN"], "Q", 'enable = "CLK"\ndata_in = "D"')
+    page = datasheet.Generator(sources(tmp_path)).page("case_latrn")
+    assert "case_latrn is a positive latch" in page and "RN is an active-low reset input." in page
+    assert function_rows(page) == [["RN", "CLK", "Latch", "Q"], ["0", "any", "cleared", "0"],
+                                   ["1", "1", "transparent", "follows D"],
+                                   ["1", "0", "opaque", "holds the value of D at the falling edge of CLK"]]
+
+
+def test_clock_gate(tmp_path):
+    latch_case(tmp_path, "case_icg", ["CLK", "E"], "GCLK", 'enable = "!CLK"\ndata_in = "E"', "(CLK * IQ)")
+    page = datasheet.Generator(sources(tmp_path)).page("case_icg")
+    assert ("case_icg is an integrated clock gate (latch_posedge in Liberty) with the clock CLK, the enable E "
+            "and the gated clock GCLK. GCLK = CLK AND E, with E latched while CLK = 0. The latch is "
+            "transparent while CLK = 0 and opaque while CLK = 1.") in page
+    assert function_rows(page) == [["CLK", "Latch", "GCLK"], ["0", "transparent", "0"],
+                                   ["1", "opaque", "the value of E at the rising edge of CLK"]]
+
+
+@pytest.mark.parametrize("latch", [
+    'data_in = "D"',
+    'enable = ""\ndata_in = "D"',
+    'enable = 5\ndata_in = "D"',
+    'enable = "!!CLK"\ndata_in = "D"',
+    'enable = "CLK &"\ndata_in = "D"',
+    'enable = "CLKX"\ndata_in = "D"',
+    'enable = "Q"\ndata_in = "D"',
+    'enable = "CLK"\ndata_in = "!D"',
+])
+def test_missing_or_garbled_enable_fails(tmp_path, latch):
+    latch_case(tmp_path, "case_latp", ["D", "CLK"], "Q", latch)
+    with pytest.raises(datasheet.DatasheetError, match="latch"):
+        datasheet.Generator(sources(tmp_path)).page("case_latp")
+
+
+@pytest.mark.parametrize("name, inputs, output, latch, function", [
+    ("case_latp", ["D", "CLK"], "Q", 'enable = "!CLK"\ndata_in = "D"', "IQ"),
+    ("case_latn", ["D", "CLKN"], "Q", 'enable = "CLKN"\ndata_in = "D"', "IQ"),
+    ("case_icg", ["CLK", "E"], "GCLK", 'enable = "CLK"\ndata_in = "E"', "(CLK * IQ)"),
+    ("case_latp", ["D", "CLK"], "Q", 'enable = "CLK"\ndata_in = "D"', "!IQ"),
+    ("case_latp", ["D", "CLK", "SE"], "Q", 'enable = "CLK"\ndata_in = "D"', "IQ"),
+])
+def test_cell_file_disagreeing_with_the_liberty_fails(tmp_path, name, inputs, output, latch, function):
+    latch_case(tmp_path, name, inputs, output, latch, function)
+    with pytest.raises(datasheet.DatasheetError, match=name):
+        datasheet.Generator(sources(tmp_path)).page(name)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('enable : "CLK";\n      data_in : "D";\n    }\n  }\n  cell (case_latn)',
+     'data_in : "D";\n    }\n  }\n  cell (case_latn)', "latch group with enable"),
+    ('"L L : - : L, L H : - : H, H - : - : N"', '"L L : - : L, L H : - : H, H - : N"', "not understood"),
+    ('"L L : - : L, L H : - : H, H - : - : N"', '"H L : - : L, H H : - : H, L - : - : N"', "latch_posedge"),
+    ('state_function : "(CLK * IQ)"', 'state_function : "(CLK * IQ * E)"', "besides"),
+])
+def test_garbled_liberty_latch_fails(tmp_path, old, new, match):
+    text = CASE.read_text()
+    assert text.count(old) == 1
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(old, new))
+    latch_case(tmp_path, "case_latp", ["D", "CLK"], "Q", 'enable = "CLK"\ndata_in = "D"')
+    latch_case(tmp_path, "case_icg", ["CLK", "E"], "GCLK", 'enable = "!CLK"\ndata_in = "E"', "(CLK * IQ)")
+    name = "case_icg" if "case_latn" not in old else "case_latp"
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.Generator(sources(tmp_path, own=garbled)).page(name)

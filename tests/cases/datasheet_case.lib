@@ -205,4 +205,96 @@ library (datasheet_case) {
     area : 5.6448;
     cell_leakage_power : 0;
   }
+  cell (case_latp) {
+    area : 28.2;
+    pin (D) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0031;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    latch ("IQ", "IQN") {
+      enable : "CLK";
+      data_in : "D";
+    }
+  }
+  cell (case_latn) {
+    area : 28.2;
+    pin (D) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (CLKN) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0031;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    latch ("IQ", "IQN") {
+      enable : "!CLKN";
+      data_in : "D";
+    }
+  }
+  cell (case_latrn) {
+    area : 33.9;
+    pin (D) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0031;
+    }
+    pin (RN) {
+      direction : input;
+      capacitance : 0.0041;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    latch ("IQ", "IQN") {
+      enable : "CLK";
+      data_in : "D";
+      clear : "!RN";
+    }
+  }
+  cell (case_icg) {
+    area : 39.5;
+    clock_gating_integrated_cell : "latch_posedge";
+    statetable ("CLK E", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.0051;
+    }
+    pin (E) {
+      direction : input;
+      clock_gate_enable_pin : true;
+      capacitance : 0.0022;
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "(CLK * IQ)";
+    }
+  }
 }
