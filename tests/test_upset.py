@@ -124,30 +124,37 @@ def test_level_must_be_read_before_a_strike():
         bench.pulls({"a": 1.2}, ("a", "b"), 1.2)
 
 
+def both_types(cell):
+    return {net: frozenset("np") for net, _ in cell.struck()}
+
+
 def test_pair_is_struck_only_where_both_drains_act():
     cell = subjects.project("rh_latp_x1")
     state = next(item for item in bench.states(cell) if item.label == "stored 0 opaque D=1")
     low, high = 0.0, 1.2
     levels = {"X0": low, "X1": high, "X2": low, "X3": high, "ck_a": low, "ckb_a": high, "ck_b": low,
               "ckb_b": high, "Q": low}
-    labels = sum((strike.entries for strike in bench.strikes(cell, state, levels, 1.2)), [])
+    found, _ = bench.strikes(cell, state, levels, 1.2, both_types(cell))
+    labels = sum((strike.entries for strike in found), [])
     assert "value,X0:p,X2:p" in labels and "value,X0:n,X2:n" not in labels
     assert "adjacent,X0:p,X1:n" in labels and "adjacent,X1:p,X2:n" not in labels
     assert "value,ck_a:pn,ck_b:pn" in labels
     flipped = {net: high - level for net, level in levels.items()}
-    labels = sum((strike.entries for strike in bench.strikes(cell, state, flipped, 1.2)), [])
+    found, _ = bench.strikes(cell, state, flipped, 1.2, both_types(cell))
+    labels = sum((strike.entries for strike in found), [])
     assert "value,X0:n,X2:n" in labels and "value,X0:p,X2:p" not in labels
 
 
 @pytest.mark.parametrize("stored", [0, 1])
-def test_drains_pair_is_struck_in_every_state(stored):
+def test_drains_pair_of_nodes_with_both_drain_types_is_struck_in_every_state(stored):
     cell = subjects.project("rh_icg_x1")
     high = 1.2
     levels = {net: high * ((stored + index) % 2) for index, (net, _) in enumerate(cell.struck())}
     drains = sorted(bench.entry_label(entry) for entry in cell.entries if entry[0] == "drains")
     assert "drains,gn_a:pn,cn:pn" in drains and "drains,gm_a:pn,gm_b:pn" in drains
     for state in bench.states(cell):
-        found = bench.strikes(cell, state, levels, high)
+        found, idle = bench.strikes(cell, state, levels, high, both_types(cell))
+        assert not idle
         labels = sum((strike.entries for strike in found), [])
         assert sorted(label for label in labels if label.startswith("drains,")) == drains, state.label
         assert any(label.startswith("value,") for label in labels) is state.pairs, state.label
@@ -287,8 +294,8 @@ def test_injected_pulse_integrates_to_its_charge(tmp_path):
             bench.strike_source(0, "node", bench.amplitude(charge_fc)),
             *bench.fine_steps(bench.STRIKE_NS, bench.FINE_NS),
             ".control",
-            bench.tran_command(bench.STRIKE_NS + bench.WATCH_NS),
-            f"meas tran total integ i(v_sense) from=0 to={(bench.STRIKE_NS + bench.WATCH_NS) * 1e-9}",
+            bench.tran_command(bench.check_times()[-1]),
+            f"meas tran total integ i(v_sense) from=0 to={bench.check_times()[-1] * 1e-9}",
             f"meas tran early integ i(v_sense) from=0 to={bench.STRIKE_NS * 1e-9}",
             "wrdata times.txt i(v_sense)",
             'echo "total = $&total"',
@@ -331,3 +338,244 @@ def test_one_real_pair_strike_on_the_latch(tmp_path):
 def test_kit_check_allows_one_search_interval(kept, fresh, agree):
     from surhlatch.upset.__main__ import same
     assert same({"charge": fresh}, {"charge": kept}) is agree
+
+
+# settling
+
+VDD = 1.2
+BAND = bench.SETTLE_MARGIN * VDD
+STEP = 1e-3
+
+
+@pytest.mark.parametrize("window, loose", [((VDD - BAND + STEP, VDD), False), ((VDD - BAND - STEP, VDD), True),
+                                           ((0.0, BAND - STEP), False), ((0.0, BAND + STEP), True),
+                                           ((0.0, VDD), True), ((VDD / 2, VDD / 2), True)])
+def test_node_is_settled_only_within_the_margin_of_one_rail(window, loose):
+    assert bench.unsettled({"a": window}, VDD) == (["a"] if loose else [])
+
+
+def settling_bench(storage=("a",)):
+    netlist = Netlist(path=Path("/nonexistent.spice"), cell="fake", ports=["A0", "A1", "S", "Y", "VDD", "VSS"],
+                      devices=0, digest="")
+    fake = subjects.Subject(name="fake", reference=False, kind="mux", pins={"A0": "input", "A1": "input",
+                            "S": "input", "Y": "output", "VDD": "power", "VSS": "ground"}, output="Y",
+                            storage=list(storage))
+    spelled = {net: net for net, _ in fake.struck()}
+    return bench.Bench(fake, netlist, netlist.ports, spelled, corner(TYP), bench.states(fake)[0], "test")
+
+
+class SettlingSession:
+    """Answers each check with the window of node a given for that check; the output sits at 0."""
+
+    def __init__(self, windows):
+        self.windows = windows
+        self.commands = []
+
+    def ask(self, point):
+        self.commands.append(point.commands)
+        check = int(point.label.rsplit("_", 1)[1])
+        values = {}
+        for name in point.figures:
+            base = name.split("_")[0]
+            if base == "floor0":
+                values[name] = self.windows[check][0]
+            elif base == "ceiling0":
+                values[name] = self.windows[check][1]
+            else:
+                values[name] = 0.0
+        return values
+
+
+@pytest.mark.parametrize("last, settles", [(VDD - BAND + STEP, True), (VDD - BAND - STEP, False),
+                                           (BAND - STEP, True), (BAND + STEP, False)])
+def test_run_is_judged_at_the_end_only_within_the_margin(last, settles):
+    times = bench.check_times()
+    windows = [(0.3, 0.9)] * (len(times) - 1) + [(last, last)]
+    item = settling_bench()
+    session = SettlingSession(windows)
+    if settles:
+        figures = item.run(session, {"a": -5.0})
+        assert figures["settled_ns"] == pytest.approx(bench.LONGEST_NS)
+    else:
+        with pytest.raises(UpsetError, match="undecided, a not within"):
+            item.run(session, {"a": -5.0})
+    assert len(session.commands) == len(times)
+    assert all(commands[0] == "resume" for commands in session.commands[1:])
+
+
+def test_run_that_settles_early_is_not_resumed():
+    item = settling_bench()
+    session = SettlingSession([(1.19, 1.2), (0.3, 0.9)])
+    figures = item.run(session, {"a": -5.0})
+    assert figures["settled_ns"] == pytest.approx(bench.FIRST_CHECK_NS)
+    assert len(session.commands) == 1 and session.commands[0][0] == "delete all"
+    stops = [command for command in session.commands[0] if command.startswith("stop when time = ")]
+    assert len(stops) == len(bench.check_times()) - 1
+
+
+def test_every_storage_node_and_the_output_are_judged():
+    assert settling_bench(("a", "b")).judged == ["a", "b", "Y"]
+
+
+def settling_netlist(path, final):
+    """A fake cell whose node a falls to mid-rail after the strike and reaches final before the last hold."""
+    times = bench.check_times()
+    strike, last = bench.STRIKE_NS, times[-1] - bench.SETTLE_HOLD_NS - 0.1
+    points = [(0.0, VDD), (strike, VDD), (strike + 0.1, VDD / 2), (last, final)]
+    wave = " ".join(f"{time}n {level:.6f}" for time, level in points)
+    path.write_text(".subckt fake A0 A1 S Y VDD VSS\n"
+                    f"v_a a VSS pwl({wave})\n"
+                    "r_y Y VSS 1k\n"
+                    ".ends\n")
+    return Netlist(path=path, cell="fake", ports=["A0", "A1", "S", "Y", "VDD", "VSS"], devices=0, digest="")
+
+
+@pytest.mark.parametrize("final, settles", [(VDD - BAND + STEP, True), (VDD - BAND - STEP, False)])
+def test_simulated_run_is_judged_only_once_settled(tmp_path, final, settles):
+    item = settling_bench()
+    item.deck.netlist = settling_netlist(tmp_path / "fake.spice", final)
+    item.nodes = {"a": "xcell.a", "Y": "Y"}
+    with Session(item.deck, tmp_path / "run") as session:
+        if settles:
+            figures = item.run(session, {})
+            assert figures["settled_ns"] == pytest.approx(bench.LONGEST_NS)
+            assert figures["node0"] == pytest.approx(VDD, abs=1e-6)
+        else:
+            with pytest.raises(UpsetError, match="undecided"):
+                item.run(session, {})
+
+
+# drain types and strike direction
+
+def test_drain_types_are_read_from_the_extracted_netlist():
+    cell = subjects.project("rh_icg_x1")
+    path = study.netlist_path(study.BUILD, cell.name)
+    _, spelled = subjects.netlist_nets(path, cell)
+    types = subjects.drain_types(path, cell, spelled)
+    assert types["cn"] == {"n"} and types["gm_a"] == {"n"} and types["cp"] == {"p"}
+    assert types["gn_a"] == {"n", "p"} and types["X0"] == {"n", "p"}
+
+
+@pytest.mark.parametrize("line, message", [("X0 x0 CLK VSS VSS sg13_hv_nmos w=1u l=0.45u", "cannot read"),
+                                           ("X0 x0 CLK VSS sg13_lv_nmos w=1u l=0.13u", "cannot read")])
+def test_unread_device_line_fails(tmp_path, line, message):
+    cell = subjects.project("rh_latp_x1")
+    path = tmp_path / "rh_latp_x1.spice"
+    path.write_text(f".subckt rh_latp_x1 D CLK Q VDD VSS\n{line}\n.ends\n")
+    with pytest.raises(UpsetError, match=message):
+        subjects.drain_types(path, cell, {"X0": "x0"})
+
+
+def test_missing_subcircuit_fails_the_drain_types(tmp_path):
+    cell = subjects.project("rh_latp_x1")
+    path = tmp_path / "rh_latp_x1.spice"
+    path.write_text(".subckt nokit_cell A Y VDD VSS\n.ends\n")
+    with pytest.raises(UpsetError, match="no subcircuit"):
+        subjects.drain_types(path, cell, {"X0": "x0"})
+    with pytest.raises(UpsetError, match="not found"):
+        subjects.drain_types(tmp_path / "none.spice", cell, {"X0": "x0"})
+
+
+ONE_TYPE = {"cn": frozenset("n"), "cp": frozenset("p")}
+
+
+@pytest.mark.parametrize("net, held, struck", [("cn", 1, True), ("cn", 0, False), ("cp", 0, True), ("cp", 1, False)])
+def test_node_with_drains_of_one_type_is_struck_only_where_they_act(net, held, struck):
+    cell = subjects.project("rh_icg_x1")
+    types = dict(both_types(cell), **ONE_TYPE)
+    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque E=0")
+    levels = {name: VDD for name, _ in cell.struck()}
+    levels[net] = held * VDD
+    found, idle = bench.strikes(cell, state, levels, VDD, types)
+    singles = [strike.label for strike in found if strike.group != "pair"]
+    pairs = [strike for strike in found if strike.group == "pair" and net in strike.nets]
+    assert (net in singles) is struck and (net in idle) is not struck
+    assert bool(pairs) is struck
+    if struck:
+        sign = bench.pulls(levels, (net,), VDD)[net]
+        assert sign == (-1.0 if net == "cn" else 1.0)
+
+
+def test_pair_with_a_node_of_one_type_follows_that_node():
+    cell = subjects.project("rh_icg_x1")
+    types = dict(both_types(cell), **ONE_TYPE)
+    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque E=0")
+    levels = {name: 0.0 for name, _ in cell.struck()}
+    levels["cn"] = VDD
+    found, _ = bench.strikes(cell, state, levels, VDD, types)
+    labels = sum((strike.entries for strike in found), [])
+    assert "drains,gn_a:pn,cn:pn" in labels and "drains,gn_a:pn,cp:pn" in labels
+    levels["cn"], levels["cp"] = 0.0, VDD
+    found, _ = bench.strikes(cell, state, levels, VDD, types)
+    labels = sum((strike.entries for strike in found), [])
+    assert "drains,gn_a:pn,cn:pn" not in labels and "drains,gn_a:pn,cp:pn" not in labels
+
+
+def test_node_without_drains_is_never_struck():
+    assert not bench.acts("pn", frozenset(), 0.0, VDD) and not bench.acts("pn", frozenset(), VDD, VDD)
+    with pytest.raises(UpsetError, match="unknown drain role"):
+        bench.acts("q", frozenset("n"), VDD, VDD)
+
+
+def idle_figures():
+    data = figures("rh_icg_x1", TYP, {"X0": {"bound": "above"}})
+    data["nodes"]["cn"] = {"group": "clock", "drain_types": "n", "least": None, "idle": ["stored 1 opaque E=1"]}
+    data["compared"].append("cn")
+    data["drains"]["cn"] = ["cn"]
+    return data
+
+
+def test_node_whose_drains_never_act_is_a_miss_not_a_pass():
+    hardened = {TYP: idle_figures()}
+    kit = {"sg13g2_lgcp_1": {TYP: figures("sg13g2_lgcp_1", TYP, {"net1": {"fC": 30.0}}, reference=True)}}
+    rows, misses = report.compare(hardened, kit, [TYP])
+    row = next(row for row in rows if row["node"] == "cn")
+    assert row["figure"] is None and report.verdict_text(row) == "no drain acts, miss"
+    assert any(line.startswith("miss: rh_icg_x1 cn at typ_1p20V_25C: no drain of the node acts") for line in misses)
+
+
+def test_node_never_struck_without_a_reason_fails():
+    data = idle_figures()
+    data["nodes"]["cn"]["idle"] = []
+    with pytest.raises(UpsetError, match="no critical charge"):
+        report.node_figure(data, "cn")
+
+
+# overshoot
+
+def test_overshoot_window_runs_to_the_next_clock_edge():
+    cell = subjects.project("rh_latp_x1")
+    _, _, edges, stop = bench.overshoot_plan(cell)
+    windows = bench.overshoot_windows(edges, stop)
+    assert windows[0] == (0.5, 1.5) and windows[1] == (1.5, 2.5) and windows[-1] == (5.5, stop)
+    assert [time for _, time, _ in edges] == [start for start, _ in windows]
+
+
+def test_overshoot_windows_of_the_mux_follow_both_clocks():
+    cell = subjects.project("rh_ckmux2_x1")
+    _, _, edges, stop = bench.overshoot_plan(cell)
+    windows = dict(zip([time for _, time, _ in edges], bench.overshoot_windows(edges, stop)))
+    assert windows[0.5] == (0.5, 1.0) and windows[2.0] == (2.0, 3.5) and windows[5.0] == (5.0, stop)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overshoot_takes_the_greatest_peak_of_each_edge(order):
+    edges = [("CLK", 0.5, True), ("CLK", 2.5, True), ("CLK", 1.5, False)]
+    peaks = [1.21, 1.25, 1.19]
+    if order:
+        edges, peaks = edges[::-1], peaks[::-1]
+    found = bench.overshoot_figures(edges, peaks, VDD)
+    assert found["rise"] == pytest.approx(50.0) and found["fall"] == pytest.approx(-10.0)
+    assert {(item["time_ns"], item["peak_mV"]) for item in found["edges"]} == {(0.5, 10.0), (2.5, 50.0),
+                                                                                (1.5, -10.0)}
+
+
+def test_kit_figures_of_an_older_study_fail(tmp_path):
+    path = tmp_path / "kit_upset.json"
+    kept = json.loads(report.KIT_FIXTURE.read_text())
+    for by_corner in kept["cells"].values():
+        for figures in by_corner.values():
+            del figures["latest_settling_ns"]
+    report.write_kit(kept["cells"], path)
+    with pytest.raises(UpsetError, match="lacks latest_settling_ns"):
+        report.load_kit(path)

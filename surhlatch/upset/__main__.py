@@ -39,10 +39,11 @@ def extract_kit(names, build=study.BUILD):
 
 def summary(data):
     lines = [f"{data['cell']} at {data['corner']}: {data['runs']} ngspice runs, {data['task_time_s']:.0f} s in "
-             f"ngspice processes, {data['wall_time_s']:.0f} s wall time on {data['jobs']} workers"]
+             f"ngspice processes, {data['wall_time_s']:.0f} s wall time on {data['jobs']} workers, latest "
+             f"settling {data['latest_settling_ns']:g} ns after the strike"]
     for net, item in data["nodes"].items():
         least = item["least"]
-        text = report.charge(least).text() if least else "not struck"
+        text = report.charge(least).text() if least else ("no drain acts" if item.get("idle") else "not struck")
         state = f" ({report.state_text(least)})" if least else ""
         lines.append(f"  {item['group']} {net}: {text}{state}")
     for label, pair in data["pairs"].items():
@@ -77,6 +78,8 @@ def differences(fresh, kept):
     for net, item in fresh["nodes"].items():
         if not same(item["least"], kept["nodes"][net]["least"]):
             found.append(f"{net}: {item['least']} against {kept['nodes'][net]['least']}")
+        if sorted(item.get("idle", [])) != sorted(kept["nodes"][net].get("idle", [])):
+            found.append(f"{net}: unstruck in {item.get('idle', [])} against {kept['nodes'][net].get('idle', [])}")
     return found
 
 

@@ -13,14 +13,19 @@ RAMP_NS = 0.03
 CLOSE_NS = 0.2
 DATA_NS = 0.4
 STRIKE_NS = 1.0
-WATCH_NS = 2.0
 FINE_NS = 0.2
 FINE_STEP_NS = 0.001
 COARSE_STEP_NS = 0.02
 STRIKES_PER_TASK = 4
 
+# settling, as a share of VDD and in ns after the strike; near the threshold the slow corner takes
+# up to about 8 ns, so the run may go on to LONGEST_NS but stops at the first settled check
+SETTLE_MARGIN = 0.1
+SETTLE_HOLD_NS = 0.5
+FIRST_CHECK_NS = 1.0
+LONGEST_NS = 20.0
+
 OVERSHOOT_RAMP_NS = 0.05
-OVERSHOOT_WINDOW_NS = 0.2
 LOAD_CELL = "rh_inv_x1"
 LOAD_COUNT = 4
 
@@ -137,6 +142,7 @@ class Bench:
         self.nodes = {net: (spelled[net] if spelled[net] in ports else f"xcell.{spelled[net]}")
                       for net in spelled}
         self.sources = {net: index for index, net in enumerate(spelled)}
+        self.judged = list(dict.fromkeys(list(subject.storage) + [subject.output]))
         vdd = corner.vdd
         pins = supplies(subject, vdd)
         for pin in subject.inputs():
@@ -149,48 +155,81 @@ class Bench:
                          netlist=netlist, corner=corner, sources=pins, lines=lines)
         self.count = 0
         self.live = set()
+        self.latest = 0.0
 
-    @property
-    def stop_ns(self):
-        return STRIKE_NS + WATCH_NS
-
-    def point(self, charges):
-        """charges maps struck nets to signed charge in fC (positive pulls up)."""
-        self.count += 1
-        tag = self.count
-        commands = []
+    def start(self, charges):
+        """Commands that set the strike currents and start the run, paused at every check but the last."""
+        commands = ["delete all"]
         for net in sorted(set(charges) | self.live):
             commands.append(f"alter @{strike_name(self.sources[net])}[exp] = "
                             f"{exp_vector(amplitude(charges.get(net, 0.0)))}")
         self.live = {net for net, charge in charges.items() if charge}
-        commands.append(tran_command(self.stop_ns))
+        times = check_times()
+        commands += [f"stop when time = {number(time * 1e-9)}" for time in times[:-1]]
+        commands.append(tran_command(times[-1]))
+        return commands
+
+    def check(self, time):
+        """Measurements at one check: the output then and since the strike, and each judged node over the hold."""
         out = f"v({self.nodes[self.subject.output]})"
-        start, stop = number(STRIKE_NS * 1e-9), number(self.stop_ns * 1e-9)
-        figures = {"pre": f"find {out} at={start}", "end": f"find {out} at={stop}",
-                   "low": f"min {out} from={start} to={stop}", "high": f"max {out} from={start} to={stop}"}
-        if not charges:
-            for net, node in self.nodes.items():
-                figures[f"node{self.sources[net]}"] = f"find v({node}) at={start}"
+        start, stop = number(STRIKE_NS * 1e-9), number(time * 1e-9)
+        hold = number((time - SETTLE_HOLD_NS) * 1e-9)
+        figures = {"end": f"find {out} at={stop}", "low": f"min {out} from={start} to={stop}",
+                   "high": f"max {out} from={start} to={stop}"}
+        for index, net in enumerate(self.judged):
+            node = f"v({self.nodes[net]})"
+            figures[f"floor{index}"] = f"min {node} from={hold} to={stop}"
+            figures[f"ceiling{index}"] = f"max {node} from={hold} to={stop}"
+        return figures
+
+    def ask(self, session, commands, figures, label):
         names = []
         for name, text in figures.items():
-            commands.append(f"meas tran {name}_{tag} {text}")
-            names.append(f"{name}_{tag}")
-        return Point(label=f"run {tag}", commands=commands, figures=names), tag
-
-    def ask(self, session, charges):
-        point, tag = self.point(charges)
+            commands.append(f"meas tran {name}_{label} {text}")
+            names.append(f"{name}_{label}")
         try:
-            values = session.ask(point)
+            values = session.ask(Point(label=f"run {label}", commands=commands, figures=names))
         except CharacteriseError as error:
             raise UpsetError(str(error)) from error
-        return {name[:-len(f"_{tag}")]: value for name, value in values.items()}
+        return {name[:-len(f"_{label}")]: value for name, value in values.items()}
+
+    def run(self, session, charges):
+        """charges maps struck nets to signed charge in fC (positive pulls up).
+
+        Returns the figures of the first check at which the run has settled, with the level of the output
+        (and of every node, in a run without charge) just before the strike.
+        """
+        self.count += 1
+        commands = self.start(charges)
+        before = {"pre": f"find v({self.nodes[self.subject.output]}) at={number(STRIKE_NS * 1e-9)}"}
+        if not charges:
+            for net, node in self.nodes.items():
+                before[f"node{self.sources[net]}"] = f"find v({node}) at={number(STRIKE_NS * 1e-9)}"
+        kept = {}
+        for index, time in enumerate(check_times()):
+            figures = dict(before, **self.check(time)) if index == 0 else self.check(time)
+            values = self.ask(session, commands, figures, f"{self.count}_{index}")
+            if index == 0:
+                kept = {name: values[name] for name in before}
+            windows = {net: (values[f"floor{position}"], values[f"ceiling{position}"])
+                       for position, net in enumerate(self.judged)}
+            loose = unsettled(windows, self.corner.vdd)
+            if not loose:
+                self.latest = max(self.latest, time - STRIKE_NS)
+                return dict(kept, end=values["end"], low=values["low"], high=values["high"],
+                            settled_ns=round(time - STRIKE_NS, 3))
+            commands = ["resume"]
+        strike = ", ".join(f"{net} {charge:+.4g} fC" for net, charge in sorted(charges.items())) or "no charge"
+        raise UpsetError(f"{self.context}, {strike}: undecided, {', '.join(loose)} not within "
+                         f"{SETTLE_MARGIN:.0%} of VDD of a rail for {SETTLE_HOLD_NS:g} ns by {LONGEST_NS:g} ns "
+                         f"after the strike")
 
     def upset(self, figures):
         return upset(self.subject.kind, self.state.expected, figures, self.corner.vdd)
 
     def probe(self, session):
         """The zero-charge run: node levels just before the strike, and whether the state holds."""
-        figures = self.ask(session, {})
+        figures = self.run(session, {})
         levels = {net: figures[f"node{index}"] for net, index in self.sources.items()}
         holds = side(figures["pre"], self.corner.vdd) == self.state.expected and not crossed(
             self.state.expected, figures, self.corner.vdd) and not self.upset(figures)
@@ -200,7 +239,7 @@ class Bench:
         signs = pulls(levels, strike.nets, self.corner.vdd)
 
         def upsets(charge):
-            return self.upset(self.ask(session, {net: sign * charge for net, sign in signs.items()}))
+            return self.upset(self.run(session, {net: sign * charge for net, sign in signs.items()}))
 
         return log_search(upsets, f"{self.context}, strike on {strike.label}")
 
@@ -211,6 +250,18 @@ def pulls(levels, nets, vdd):
     if missing:
         raise UpsetError(f"no level read before the strike for {missing}")
     return {net: (-1.0 if levels[net] > vdd / 2 else 1.0) for net in nets}
+
+
+def check_times():
+    """Times in ns of the checks for settling, the last of which ends the run."""
+    count = int(round((LONGEST_NS - FIRST_CHECK_NS) / SETTLE_HOLD_NS))
+    return [round(STRIKE_NS + FIRST_CHECK_NS + index * SETTLE_HOLD_NS, 6) for index in range(count + 1)]
+
+
+def unsettled(windows, vdd, margin=SETTLE_MARGIN):
+    """Nets whose (lowest, highest) level over the hold time does not lie within margin * vdd of one rail."""
+    band = margin * vdd
+    return [net for net, (lowest, highest) in windows.items() if not (highest <= band or lowest >= vdd - band)]
 
 
 def side(value, vdd):
@@ -227,14 +278,17 @@ def upset(kind, expected, figures, vdd):
     return crossed(expected, figures, vdd) or side(figures["end"], vdd) != expected
 
 
-def acts(role, level, vdd):
-    if role == "pn":
-        return True
-    if role == "p":
-        return level < vdd / 2
-    if role == "n":
-        return level > vdd / 2
-    raise UpsetError(f"unknown drain role {role!r}")
+ROLE_TYPES = {"pn": {"p", "n"}, "p": {"p"}, "n": {"n"}}
+
+
+def acts(role, types, level, vdd):
+    """True where a drain on the node, of a type its role allows, can pull it off its present level.
+
+    A struck NMOS drain only pulls a node down and a PMOS drain only pulls it up.
+    """
+    if role not in ROLE_TYPES:
+        raise UpsetError(f"unknown drain role {role!r}")
+    return ("n" if level > vdd / 2 else "p") in ROLE_TYPES[role] & set(types)
 
 
 def entry_label(entry):
@@ -247,20 +301,28 @@ def paired(kind, state):
     return kind == "drains" or state.pairs
 
 
-def strikes(subject, state, levels, vdd):
-    found = [Strike(label=net, nets=(net,), group=group) for net, group in subject.struck()
-             if group in state.groups]
+def strikes(subject, state, levels, vdd, types):
+    """The strikes of one state, and the nets of its groups that no drain of theirs can pull off their level."""
+    found, idle = [], []
+    for net, group in subject.struck():
+        if group not in state.groups:
+            continue
+        if acts("pn", types[net], levels[net], vdd):
+            found.append(Strike(label=net, nets=(net,), group=group))
+        else:
+            idle.append(net)
     together = {}
     for entry in subject.entries:
         kind, first, first_role, second, second_role = entry
         if not paired(kind, state):
             continue
-        if acts(first_role, levels[first], vdd) and acts(second_role, levels[second], vdd):
+        if (acts(first_role, types[first], levels[first], vdd)
+                and acts(second_role, types[second], levels[second], vdd)):
             nets = tuple(sorted((first, second)))
             together.setdefault(nets, []).append(entry_label(entry))
     for nets, labels in together.items():
         found.append(Strike(label="+".join(nets), nets=nets, group="pair", entries=labels))
-    return found
+    return found, idle
 
 
 def chunks(items, size=STRIKES_PER_TASK):
@@ -273,13 +335,14 @@ def fresh(bench):
     own = copy.copy(bench)
     own.count = 0
     own.live = set()
+    own.latest = 0.0
     return own
 
 
 def run_probe(bench, folder):
     own = fresh(bench)
     with Session(own.deck, folder) as session:
-        return own.probe(session)
+        return own.probe(session), own.count, own.latest
 
 
 def run_strikes(bench, items, levels, folder):
@@ -288,13 +351,13 @@ def run_strikes(bench, items, levels, folder):
     with Session(own.deck, folder) as session:
         for item in items:
             results.append((item, own.search(session, item, levels)))
-    return results, own.count
+    return results, own.count, own.latest
 
 
 # output overshoot
 
 def overshoot_plan(subject):
-    """Input levels and events, and the clock edges (pin, time, rising) whose windows are measured."""
+    """Input levels and events, the clock edges (pin, time, rising) and the end of the run in ns."""
     if subject.kind == "mux":
         levels = {"S": 0, "A0": 0, "A1": 0}
         events = [("S", 2.7, 1)]
@@ -329,13 +392,24 @@ def overshoot_deck(subject, netlist, load_netlist, corner, context):
     out = f"v({subject.output})"
     commands = [f"tran {number(FINE_STEP_NS * 1e-9)} {number(stop * 1e-9)} 0 {number(FINE_STEP_NS * 1e-9)}"]
     figures = []
-    for index, (pin, time, rising) in enumerate(edges):
-        start = time * 1e-9
-        stop_edge = (time + OVERSHOOT_RAMP_NS / 2 + OVERSHOOT_WINDOW_NS) * 1e-9
-        commands.append(f"meas tran edge{index} max {out} from={number(start)} to={number(stop_edge)}")
+    for index, (start, end) in enumerate(overshoot_windows(edges, stop)):
+        commands.append(f"meas tran edge{index} max {out} from={number(start * 1e-9)} to={number(end * 1e-9)}")
         figures.append(f"edge{index}")
     deck.points.append(Point(label="overshoot", commands=commands, figures=figures))
     return deck, edges
+
+
+def overshoot_windows(edges, stop):
+    """(start, end) in ns of each edge's window, from the start of its ramp to the next clock edge.
+
+    The last window closes at the end of the run, which falls where the latch's clock would next switch.
+    """
+    times = sorted(time for _, time, _ in edges)
+    windows = []
+    for _, time, _ in edges:
+        later = [other for other in times if other > time]
+        windows.append((time, later[0] if later else stop))
+    return windows
 
 
 def run_overshoot(deck, edges, vdd, folder):
@@ -343,8 +417,15 @@ def run_overshoot(deck, edges, vdd, folder):
         values = run(deck, folder)[0]
     except CharacteriseError as error:
         raise UpsetError(str(error)) from error
-    result = {}
-    for index, (_, _, rising) in enumerate(edges):
+    return overshoot_figures(edges, [values[f"edge{index}"] for index in range(len(edges))], vdd)
+
+
+def overshoot_figures(edges, peaks, vdd):
+    """Greatest peak above VDD in mV after rising and after falling clock edges, and the peak of each edge."""
+    result, each = {}, []
+    for (pin, time, rising), peak in zip(edges, peaks):
         key = "rise" if rising else "fall"
-        result[key] = max(result.get(key, -1e9), (values[f"edge{index}"] - vdd) * 1000)
-    return {key: round(value, 2) for key, value in result.items()}
+        value = round((peak - vdd) * 1000, 2)
+        result[key] = max(result.get(key, value), value)
+        each.append({"pin": pin, "time_ns": time, "rising": rising, "peak_mV": value})
+    return dict(result, edges=each)

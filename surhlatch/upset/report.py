@@ -3,12 +3,14 @@ from pathlib import Path
 
 from surhlatch import ROOT
 from surhlatch.upset import UpsetError
+from surhlatch.upset.bench import FIRST_CHECK_NS, LONGEST_NS, SETTLE_HOLD_NS, SETTLE_MARGIN
 from surhlatch.upset.search import from_record, higher, lowest
 from surhlatch.upset.subject import BESIDE, FIXTURES, REFERENCES
 
 KIT_FIXTURE = FIXTURES / "kit_upset.json"
 KIT_COMMAND = "python -m surhlatch.upset --kit"
 KIND_TEXT = {"value": "same-value", "drains": "any-drain"}
+KIT_KEYS = ("netlist_sha256", "nodes", "pairs", "excluded", "runs", "latest_settling_ns", "overshoot_mV")
 
 
 def charge(item):
@@ -27,7 +29,10 @@ def spacing(data, net):
 
 
 def node_figure(data, net):
-    """Least of the node's own critical charge and of every pair holding one of its drains."""
+    """Least of the node's own critical charge and of every pair holding one of its drains.
+
+    None where neither the node nor any of those pairs was struck because no drain could act.
+    """
     candidates = []
     own = data["nodes"][net]["least"]
     if own:
@@ -36,6 +41,8 @@ def node_figure(data, net):
         if pair["least"]:
             candidates.append(dict(pair["least"], charge=charge(pair["least"]), source=label))
     if not candidates:
+        if data["nodes"][net].get("idle"):
+            return None, spacing(data, net)
         raise UpsetError(f"{data['cell']} at {data['corner']}: node {net} has no critical charge")
     return lowest(candidates), spacing(data, net)
 
@@ -65,6 +72,14 @@ def compare(hardened, references, corners):
             base = weakest(other)
             for net in data["compared"]:
                 figure, _ = node_figure(data, net)
+                if figure is None:
+                    rows.append({"corner": corner, "reference": reference, "node": net, "figure": None,
+                                 "base": base, "verdict": None})
+                    misses.append(f"miss: {name} {net} at {corner}: no drain of the node acts in any state "
+                                  f"(drain types {data['nodes'][net].get('drain_types') or 'none'}), "
+                                  f"so it has no figure against {reference} {base['charge'].text()} "
+                                  f"({base['source']})")
+                    continue
                 verdict = higher(figure["charge"], base["charge"])
                 rows.append({"corner": corner, "reference": reference, "node": net, "figure": figure,
                              "base": base, "verdict": verdict})
@@ -87,6 +102,11 @@ def load_kit(path=KIT_FIXTURE):
         raise UpsetError(f"{path}: garbled kit figures ({error})") from error
     if not text.startswith(f'{{"generator": "{KIT_COMMAND}"') or not isinstance(data.get("cells"), dict):
         raise UpsetError(f"{path}: not written by {KIT_COMMAND}")
+    for name, by_corner in data["cells"].items():
+        for corner, figures in by_corner.items():
+            missing = [key for key in KIT_KEYS if key not in figures]
+            if missing:
+                raise UpsetError(f"{path}: {name} at {corner} lacks {', '.join(missing)}; rerun {KIT_COMMAND}")
     return data["cells"]
 
 
@@ -121,6 +141,18 @@ def table(header, rows, widths=None):
     return lines + [""]
 
 
+def verdict_text(row):
+    if row["figure"] is None:
+        return "no drain acts, miss"
+    return {True: "higher", False: "miss", None: "undecided, miss"}[row["verdict"]]
+
+
+def figure_text(row):
+    if row["figure"] is None:
+        return "none", ""
+    return row["figure"]["charge"].text(), label_text(row["figure"]["source"])
+
+
 def spacing_text(value):
     return "" if value is None else f"{value:.3f}"
 
@@ -133,7 +165,8 @@ def cell_section(name, by_corner, level="-"):
         for net, item in data["nodes"].items():
             least = item["least"]
             if least is None:
-                rows.append([net, item["group"], "not struck", "", ""])
+                text = "no drain acts" if item.get("idle") else "not struck"
+                rows.append([net, item["group"], text, "", ""])
                 continue
             rows.append([net, item["group"], charge(least).text(), state_text(least),
                          spacing_text(spacing(data, net))])
@@ -147,6 +180,12 @@ def cell_section(name, by_corner, level="-"):
                              state_text(least) if least else ""])
             lines += [f"Pair strikes at {corner} (charge on each drain):", ""]
             lines += table(["pair", "spacing (um)", "critical charge", "state"], rows, [34, 14, 18, 34])
+        quiet = [[net, item.get("drain_types") or "none", ", ".join(item["idle"])]
+                 for net, item in data["nodes"].items() if item.get("idle")]
+        if quiet:
+            lines += [f"Nodes left unstruck at {corner} in the states in which no drain on them can pull them "
+                      "off their level:", ""]
+            lines += table(["node", "drain types", "states"], quiet, [14, 12, 74])
         if data["excluded"]:
             lines += [f"States excluded at {corner} because they do not hold with zero charge: "
                       + ", ".join(data["excluded"]) + ".", ""]
@@ -169,10 +208,19 @@ def document(command, project, kit, corners):
              "names the stored value, the clock phase and the level of D that gave the least charge. Spacing is "
              "the least drain distance that the own rule deck measures over the storage pairs that hold the "
              "node's drains.", "",
-             "The overshoot is the highest output voltage above VDD within 200 ps of a clock edge, with the "
-             "output loaded by the inputs of four rh_inv_x1 and 50 ps input ramps. It is taken over three clock "
-             "cycles in which the output rises, holds and falls. A negative figure means that the output stayed "
-             "below VDD for the whole window.", "",
+             f"A run is judged at the first check at which every storage node and the output have stayed "
+             f"within {SETTLE_MARGIN:.0%} of VDD of one rail for {SETTLE_HOLD_NS:g} ns. Settling is checked "
+             f"every {SETTLE_HOLD_NS:g} ns from {FIRST_CHECK_NS:g} ns after the strike, and a run that has not "
+             f"settled {LONGEST_NS:g} ns after the strike stops the study. The runs table gives the latest "
+             "settling time of each cell and corner, counted from the strike. "
+             "A node whose drains are all of one type is struck only in the states in which they can pull it "
+             "off its level (an NMOS drain only a node at 1, a PMOS drain only a node at 0), and pairs holding "
+             "it likewise.", "",
+             "The overshoot is the peak of the output above VDD from the start of each clock ramp to the next "
+             "clock edge, with the output loaded by the inputs of four rh_inv_x1 and 50 ps input ramps. It is "
+             "taken over three clock cycles in which the output rises, holds and falls, and the greater figure "
+             "over the cycles is printed for each edge. A negative figure means that the output stayed below "
+             "VDD for the whole window.", "",
              "The kit cells' figures are computed by ``" + KIT_COMMAND + "`` and kept in "
              f"{KIT_FIXTURE.relative_to(ROOT)}. Their node names come from the kit's schematics, as listed in "
              "tests/fixtures.", ""]
@@ -182,8 +230,9 @@ def document(command, project, kit, corners):
     for source, cells in (("project", project), ("kit", kit)):
         for name, by_corner in cells.items():
             for corner, data in by_corner.items():
-                rows.append([name, corner, data["netlist_sha256"][:12], str(data["runs"])])
-    lines += table(["cell", "corner", "netlist sha256", "transient runs"], rows)
+                rows.append([name, corner, data["netlist_sha256"][:12], str(data["runs"]),
+                             f"{data['latest_settling_ns']:g}"])
+    lines += table(["cell", "corner", "netlist sha256", "transient runs", "latest settling (ns)"], rows)
 
     misses = []
     lines += ["Comparison", "----------", ""]
@@ -195,10 +244,9 @@ def document(command, project, kit, corners):
             lines += [f"Every compared node of {name} must have a higher figure than the weakest storage node of "
                       f"{', '.join(REFERENCES[name])}.", ""]
             lines += table(["corner", "node", "figure", "from", "reference", "reference figure", "result"],
-                           [[row["corner"], row["node"], row["figure"]["charge"].text(),
-                             label_text(row["figure"]["source"]),
+                           [[row["corner"], row["node"], *figure_text(row),
                              f"{row['reference']} {row['base']['source']}", row["base"]["charge"].text(),
-                             {True: "higher", False: "miss", None: "undecided, miss"}[row["verdict"]]]
+                             verdict_text(row)]
                             for row in rows])
             missing = [reference for reference in REFERENCES[name] if reference not in references]
             if missing:

@@ -92,6 +92,7 @@ class Cell:
         self.subject = subjects.load(name, cells, fixtures)
         path = netlist_path(build, name)
         self.ports, self.spelled = subjects.netlist_nets(path, self.subject)
+        self.types = subjects.drain_types(path, self.subject, self.spelled)
         try:
             self.netlist = read_netlist(path, self.subject)
         except CharacteriseError as error:
@@ -131,17 +132,23 @@ def run(names, corners, jobs=None, build=BUILD, cells=cellfile.CELLS, fixtures=s
                                lambda deck=deck, edges=edges, vdd=corner.vdd, where=folder / "overshoot":
                                bench.run_overshoot(deck, edges, vdd, where)))
     probed = pool(probes, jobs)
-    seconds = {}
+    seconds, runs, latest = {}, {}, {}
     for key, (_, spent) in probed.items():
         seconds[key[:2]] = seconds.get(key[:2], 0.0) + spent
     probed = {key: value for key, (value, _) in probed.items()}
+    for key in benches:
+        probed[key], count, settled = probed[key]
+        runs[key[:2]] = runs.get(key[:2], 0) + count
+        latest[key[:2]] = max(latest.get(key[:2], 0.0), settled)
 
-    tasks = []
+    tasks, idle = [], {}
     holding, excluded = sort_probes(benches, probed)
     for key, item in holding.items():
         levels, _, _ = probed[key]
         corner_name, name, index = key
-        found = bench.strikes(item.subject, item.state, levels, item.corner.vdd)
+        found, quiet = bench.strikes(item.subject, item.state, levels, item.corner.vdd, loaded[name].types)
+        for net in quiet:
+            idle.setdefault(key[:2], {}).setdefault(net, []).append(item.state.label)
         for part, chunk in enumerate(bench.chunks(found)):
             where = build / "upset" / corner_name / name / f"strike{index}.{part}"
             tasks.append(((key, part), lambda item=item, chunk=chunk, levels=levels, where=where:
@@ -150,22 +157,24 @@ def run(names, corners, jobs=None, build=BUILD, cells=cellfile.CELLS, fixtures=s
     for (key, _), (_, spent) in struck.items():
         seconds[key[:2]] = seconds.get(key[:2], 0.0) + spent
     struck = {key: value for key, (value, _) in struck.items()}
+    for (key, _), (_, count, settled) in struck.items():
+        runs[key[:2]] = runs.get(key[:2], 0) + count
+        latest[key[:2]] = max(latest.get(key[:2], 0.0), settled)
 
     results = {}
     for corner in corners:
         for name, cell in loaded.items():
             outcome = []
-            runs = 0
             for key, item in benches.items():
                 if key[:2] != (corner.name, name):
                     continue
-                runs += 1
-                for (task_key, _), (pairs, count) in struck.items():
+                for (task_key, _), (pairs, _, _) in struck.items():
                     if task_key == key:
-                        runs += count
                         outcome += [(item.state, strike, charge) for strike, charge in pairs]
             data = record(cell, corner, outcome, excluded.get((corner.name, name), []),
-                          distances.get(name, {}), probed.get((corner.name, name, "overshoot")), runs)
+                          distances.get(name, {}), probed.get((corner.name, name, "overshoot")),
+                          runs.get((corner.name, name), 0), idle.get((corner.name, name), {}))
+            data["latest_settling_ns"] = round(latest.get((corner.name, name), 0.0), 3)
             data["task_time_s"] = round(seconds.get((corner.name, name), 0.0), 1)
             data["wall_time_s"] = round(time.monotonic() - started, 1)
             data["jobs"] = jobs
@@ -191,12 +200,13 @@ def sort_probes(benches, probed):
     return holding, excluded
 
 
-def record(cell, corner, outcome, excluded, distances, overshoot, runs):
+def record(cell, corner, outcome, excluded, distances, overshoot, runs, idle):
     subject = cell.subject
     nodes, pairs = {}, {}
     groups = dict((net, group) for net, group in subject.struck())
     for net, group in subject.struck():
-        nodes[net] = {"group": group, "strikes": []}
+        nodes[net] = {"group": group, "drain_types": "".join(sorted(cell.types[net])), "strikes": [],
+                      "idle": idle.get(net, [])}
     for entry in subject.entries:
         label = bench.entry_label(entry)
         pairs[label] = {"nets": [entry[1], entry[3]], "distance_um": distances.get(label), "strikes": []}
@@ -211,7 +221,7 @@ def record(cell, corner, outcome, excluded, distances, overshoot, runs):
     for table in (nodes, pairs):
         for name, item in table.items():
             if not item["strikes"]:
-                if table is nodes and groups[name] in ("storage", "clock") and not excluded:
+                if table is nodes and groups[name] in ("storage", "clock") and not excluded and not item["idle"]:
                     raise UpsetError(f"{subject.name} at {corner.name}: {name} was never struck")
                 item["least"] = None
                 continue

@@ -11,6 +11,7 @@ KIT_CELLS = ("sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_mux2_1")
 MUX_INPUTS = ("A0", "A1", "S")
 ENABLE = re.compile(r"^\s*(!?)\s*([A-Za-z_]\w*)\s*$")
 LATCH_FUNCTION = "IQ"
+DEVICE_TYPES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 # hardened cell: references whose weakest storage node each compared node must beat
 REFERENCES = {
@@ -171,3 +172,37 @@ def netlist_nets(path, subject):
     if missing:
         raise UpsetError(f"{path}: nets {missing} of {subject.source} are not in the netlist")
     return ports, spelled
+
+
+def drain_types(path, subject, spelled):
+    """Types ("n", "p") of the transistors whose drain or source lies on each struck net of the netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise UpsetError(f"{subject.name}: extracted netlist {path} not found; run signoff extract")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    found, inside, seen = {}, False, False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subject.name
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "mx":
+            continue
+        plain = [field for field in fields[1:] if "=" not in field]
+        if len(plain) != 5 or plain[4] not in DEVICE_TYPES:
+            raise UpsetError(f"{path}: cannot read the device line '{line}' of {subject.name}")
+        for net in (plain[0], plain[2]):
+            found.setdefault(net, set()).add(DEVICE_TYPES[plain[4]])
+    if not seen:
+        raise UpsetError(f"{path}: no subcircuit {subject.name}")
+    return {net: frozenset(found.get(spelled[net], ())) for net in spelled}
