@@ -579,3 +579,12 @@ def test_kit_figures_of_an_older_study_fail(tmp_path):
     report.write_kit(kept["cells"], path)
     with pytest.raises(UpsetError, match="lacks latest_settling_ns"):
         report.load_kit(path)
+
+
+@pytest.mark.parametrize("fresh, kept", [(["stored 1 opaque E=0"], []), ([], ["stored 1 opaque E=0"])])
+def test_kit_check_fails_where_the_unstruck_states_differ(fresh, kept):
+    from surhlatch.upset.__main__ import differences
+    item = {"group": "clock", "least": None}
+    one = {"excluded": [], "nodes": {"net3": dict(item, idle=fresh)}}
+    other = {"excluded": [], "nodes": {"net3": dict(item, idle=kept)}}
+    assert differences(one, other) and not differences(one, one)
