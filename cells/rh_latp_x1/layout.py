@@ -225,10 +225,15 @@ def route(w):
     w.stub(column, N_PAD, P_PAD)
 
     # db: data inverter to both halves
-    column = 3.10
-    c.box("Metal1", x("db_n") - 0.13, LOW - 0.105, column + END, LOW + 0.105)
+    # The Metal2 steps right over the wall at N1, so D reaches the Metal2 column at 3.12 too.
+    low, column = 3.10, 3.60
+    c.box("Metal1", x("db_n") - 0.13, LOW - 0.105, low + END, LOW + 0.105)
+    via1(c, low, LOW)
+    c.box("Metal2", low - M2_WIDTH / 2, LOW - END, low + M2_WIDTH / 2, N1 + M2_WIDTH / 2)
+    c.box("Metal2", low - M2_WIDTH / 2, N1 - M2_WIDTH / 2, column + M2_WIDTH / 2, N1 + M2_WIDTH / 2)
+    c.box("Metal2", column - M2_WIDTH / 2, N1 - M2_WIDTH / 2, column + M2_WIDTH / 2, B2)
+    w.metal2(column, B2, P1)
     w.track(P1, x("db_p"), column)
-    w.metal2(column, LOW, B2, P1)
     w.stub(x("MN6"), N_PAD, P_PAD)
     w.stub(x("MN8"), N_PAD, B2)
     w.track(B2, column, x("MN6"), x("MP6"))
@@ -294,19 +299,25 @@ def route(w):
     w.stub(x("MP9"), P_PAD, P1)
 
     # qn and Q, the keeper loop
+    # Every Metal1 track over the keeper is taken by a trunk, so qn joins its gates on horizontal
+    # Metal2 below N1 and above P_PAD. N1 stays free of Metal2 over Q's track, which reaches the
+    # Metal2 columns at 7.44 and 7.92.
     column = x("qn_n")
     w.low_pad(column - END, column + END)
-    w.metal2(column, LOW, P1)
+    via1(c, column, LOW)
     w.track(P1, column, left=0.30)
     w.pad_via(x("MN16"), "n", 1)
     w.pad_via(x("MP16"), "p", 1)
     w.metal2(x("MN16"), N_PAD_VIA, P_PAD_VIA)
-    # the only horizontal Metal2: every Metal1 track over the keeper is taken by a trunk
+    top = P_PAD_VIA + END
     c.box("Metal2", column - M2_WIDTH / 2, LOW - END, x("MN16") + M2_WIDTH / 2, LOW + M2_WIDTH / 2)
     c.box("Metal2", x("MN16") - M2_WIDTH / 2, LOW - END, x("MN16") + M2_WIDTH / 2, N_PAD_VIA)
+    c.box("Metal2", column - M2_WIDTH / 2, top - M2_WIDTH, x("MN16") + M2_WIDTH / 2, top)
+    c.box("Metal2", column - M2_WIDTH / 2, top - M2_WIDTH, column + M2_WIDTH / 2, P1 + END)
+    via1(c, column, P1)
     column = x("q_n")
     w.metal2(column, N1, P1)
-    w.track(N1, x("MN15"), column, left=0.08)
+    w.track(N1, 7.44, column)
     w.track(P1, x("MP15"), column, left=0.08)
     w.stub(x("MN15"), N1, N_PAD)
     w.stub(x("MP15"), P_PAD, P1)
@@ -326,6 +337,6 @@ def route(w):
         c.label("Metal1.text", net, x_label, y)
 
     # pins
-    c.pin("D", x("MN4") - LINE / 2, B1 - 0.07, 2.64 + END, B1 + 0.14)
+    c.pin("D", x("MN4") - LINE / 2, B1 - 0.07, 3.12 + END, B1 + 0.14)
     c.pin("CLK", 0.24 - END, B1 - 0.07, x("MN0") + LINE / 2, B1 + 0.14)
     c.pin("Q", x("MN15"), N1 - TRACK / 2, x("q_n"), N1 + TRACK / 2)
