@@ -28,6 +28,7 @@ cells: tech
 	  $(PYTHON) -m surhlatch.build lef $$cell || exit 1; \
 	done
 	$(PYTHON) -m surhlatch.clearance $(CELLS)
+	$(PYTHON) -m surhlatch.access --tech-lef $(KIT_TECH_LEF) $(CELLS)
 
 extract:
 	$(SIGNOFF) extract $(CONFIG)
