@@ -268,14 +268,12 @@ def _layer(macro, pin, name, spacing):
     return Layer(pin.shapes.get(name, []), others, spacing)
 
 
-def access_points(macro, pin, via, rules):
-    """For each Metal2 column, the first Via1 centre on the pin's Metal1 whose landings keep the kit's spacings."""
-    metal1 = _layer(macro, pin, "Metal1", via.metal1_spacing)
-    metal2 = _layer(macro, pin, "Metal2", via.spacing)
+def points(metal1, metal2, width, via, rules, only=None):
+    """For each Metal2 column, the first Via1 centre on metal1.own whose landings keep the kit's spacings."""
     step = int(round(rules.grid * NM))
-    points = []
-    for x in columns(macro.width, rules):
-        found = None
+    found = []
+    for x in only or columns(width, rules):
+        spot = None
         for rect in metal1.own:
             if not rect[0] <= x <= rect[2]:
                 continue
@@ -283,13 +281,19 @@ def access_points(macro, pin, via, rules):
             for y in range(start, rect[3] + 1, step):
                 if any(metal1.clear(_box(x, y, below)) and metal2.clear(_box(x, y, above))
                        for below, above in via.landings()):
-                    found = (x, y)
+                    spot = (x, y)
                     break
-            if found:
+            if spot:
                 break
-        if found:
-            points.append(found)
-    return points
+        if spot:
+            found.append(spot)
+    return found
+
+
+def access_points(macro, pin, via, rules):
+    metal1 = _layer(macro, pin, "Metal1", via.metal1_spacing)
+    metal2 = _layer(macro, pin, "Metal2", via.spacing)
+    return points(metal1, metal2, macro.width, via, rules)
 
 
 def check_macro(macro, via, rules):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from surhlatch import ROOT, abstract, cellfile, drawing, models, template
+from surhlatch import ROOT, abstract, cellfile, drawing, flags, models, template
 
 BUILD = ROOT / "build"
 
@@ -31,6 +31,7 @@ def gds(name, out=None):
         from surhlatch import lclayout_cell
         width, ring_contacts = lclayout_cell.place(canvas, cell, rules, BUILD)
     drawing.frame(canvas, rules, width, ring_contacts, walls)
+    flags.widen(canvas, cell, rules)
     target = Path(out) if out else BUILD / "gds" / f"{name}.gds"
     canvas.write(target)
     return target

@@ -51,6 +51,8 @@ def test_drawing_code_uses_the_kit_via(via):
     assert via.cut == round(drawing.V1_A * 1000)
     assert via.metal1 == (round(drawing.V1_C * 1000), round(drawing.V1_C1 * 1000))
     assert via.metal2 == (round(drawing.M2_C * 1000), round(drawing.M2_C1 * 1000))
+    assert via.spacing == round(drawing.M2_B * 1000)
+    assert via.metal1_spacing == round(drawing.M1_B * 1000)
 
 
 def test_missing_kit_lef_fails(tmp_path):
