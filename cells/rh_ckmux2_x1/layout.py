@@ -26,6 +26,7 @@ T1, T2, T3 = 2.10, 2.48, 2.94
 
 # pin access points (Metal2 track x, Metal1 track y)
 A1_SPOT = (1.68, 2.10)
+A0_COLUMN = 2.16
 Y_SPOT = (3.60, 4.20)
 
 LINE = 0.16
@@ -115,8 +116,9 @@ def draw(canvas, template):
 
     order = ["MP0", "MP2", "MP4", "MP3", "MP1", "MP5"]
     pads = {name: round(x["p_sn"] + PAD_OFFSET + PAD_PITCH * index, 3) for index, name in enumerate(order)}
-    pads.update({"MN4": pads["MP0"], "MN3": pads["MP4"], "MN1": pads["MP3"], "MN2": pads["MP1"],
-                 "MN5": pads["MP5"]})
+    # MN3's pad sits 0.015 um left of MP4's, so A0 reaches the Metal2 column at 2.16 with M1.b to A1
+    pads.update({"MN4": pads["MP0"], "MN3": round(pads["MP4"] - 0.015, 3), "MN1": pads["MP3"],
+                 "MN2": pads["MP1"], "MN5": pads["MP5"]})
     gates(canvas, items, x, pads)
     route(Wires(canvas), x, pads, template)
 
@@ -163,7 +165,7 @@ def route(wires, x, pads, template):
     # A0
     wires.column(pads["MN1"], n_bottom, T1)
     wires.column(pads["MP1"], T1, p_top)
-    canvas.pin("A0", pads["MN1"] - HALF, T1 - PIN / 2, pads["MP1"] + HALF, T1 + PIN / 2)
+    canvas.pin("A0", A0_COLUMN - VIA_SHORT, T1 - PIN / 2, pads["MP1"] + HALF, T1 + PIN / 2)
 
     # yn
     column = pads["MN5"]

@@ -365,17 +365,22 @@ def route(w, width):
     w.stub(x("MP5"), B3, P_PAD)
 
     # E, the input inverter
-    column = x("MN4")
-    w.pad_column(column, "np", left=0.215, right=END)
+    # The pads' Metal2 sits on the column at 4.56 and is part of the pin, because the eb column
+    # and the clock columns leave E's Metal1 no second column of its own.
+    e_column = 4.56
+    w.pad_column(e_column, "np", left=0.215 + e_column - x("MN4"), right=END)
     e_pin = 4.08
 
     # eb: inverter drains to both write halves
+    # the pad vias sit 0.05 um right of the column to keep M1.b to E's pads
     column = 4.99
     w.jog(R0, column, x("eb_n"), reach=0.1)
     w.jog(P2, column, x("eb_p"), reach=0.1)
     w.box(column - 0.105, N_PAD - CNT_A / 2, x("MN6") + 0.13, N_PAD + CNT_A / 2)
     w.box(column - 0.105, P_PAD - CNT_A / 2, x("MP8") + 0.13, P_PAD + CNT_A / 2)
-    w.column(column, R0, N_PAD_VIA, B2, P_PAD_VIA, P2)
+    w.column(column, R0, B2, P2)
+    for y in (N_PAD_VIA, P_PAD_VIA):
+        via1(c, column + 0.05, y)
     w.pad_column(x("MN8"), "np", B2)
 
     # X0 in half a
@@ -469,8 +474,12 @@ def route(w, width):
     clk = x("MN0")
     c.pin("CLK", clk - TRACK / 2, 2.52 - END, clk + TRACK / 2, 2.52 + END)
     c.pin("E", e_pin - END, 1.68 - 0.105, x("MN4") + 0.13, 1.68 + 0.105)
+    c.pin("E", e_column - M2_WIDTH / 2, N_PAD_VIA - END, e_column + M2_WIDTH / 2, P_PAD_VIA + END, "Metal2")
     gclk = 11.28
     c.pin("GCLK", gclk - END, R0, gclk + END, 0.84 + 0.105)
+    # the keeper's P4 track reaches the column at 10.80, which the C-element's Metal2 keeps from R0
+    keeper = round(x("k_gclk_n") + 0.08, 3)
+    c.pin("GCLK", keeper - END, P4 - TRACK / 2, x("c_gclk_p") + 0.13, P4 + TRACK / 2)
 
     return {"gn_a_n": ("MN17", "MN19", [x("MN17"), middle]),
             "gn_a_p": ("MP17", "MP19", [middle]),
