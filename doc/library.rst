@@ -322,3 +322,38 @@ Each cell below falls back to a klayout.db script in ``cells/CELL/layout.py``.
      - It holds the latch of rh_latp_x1 in five ring holes (the two clock drivers with their NANDs, the two storage compartments and the output stage), for the reason given for rh_latp_x1.
    * - rh_latp_x1
      - Its storage pairs must sit in different ring holes at least 2.5 um apart, which needs inner ring walls between device groups that lclayout cannot place. lclayout also found no routing for the DICE core alone in this row (its minimum-area step reported the constraints unsatisfiable, and its own LVS then failed), with the placement of the plan or with the mirrored one.
+
+Pin access
+----------
+
+Every signal pin reaches at least two Metal2 columns (x = 0.24 + 0.48 j in the cell), so that the router has a second way in when a neighbour takes one column. A column counts when a Via1 of the kit (0.19 um cut, Metal1 enclosure 0.01 and 0.05 um, Metal2 enclosure 0.005 and 0.05 um, in either orientation) can be centred on the pin's Metal1 on that column, with its Metal1 landing 0.18 um (M1.b) from the cell's other Metal1 and, as a notch, from the pin itself, and its Metal2 landing 0.21 um (M2.b) from every Metal2 of the LEF that is not the pin's. ``python -m surhlatch.access``, which ``make cells`` runs on every cell, reads these rules from the kit's technology LEF and the pins from the cell's LEF, and fails a cell with a signal pin on fewer than two columns.
+
+After the drawing and the post-pass, ``surhlatch/flags.py`` gives a signal pin on a single column a Metal1 flag, a 0.21 um bar from the pin to the nearest column no more than two column pitches away that keeps the same spacings. The build draws flags on A and Y of rh_inv_x1, A of rh_buf_x4, CLK of rh_icg_x1, Y of rh_ckmux2_x1 and Y of both tie cells. The pins below reach their columns through their own drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Columns (um)
+     - Drawing
+   * - rh_latp_x1
+     - Q
+     - 7.44, 7.92
+     - qn joins its gates on Metal2 below N1 and above the PMOS gate pads, so no Metal2 crosses N1 near Q, and Q's track on N1 runs left over both columns.
+   * - rh_latp_x1
+     - D
+     - 2.64, 3.12
+     - The db Metal2 steps over the wall at N1 to the column at 3.60, which frees 3.12 for D's pin track.
+   * - rh_icg_x1
+     - E
+     - 4.08, 4.56
+     - The Metal2 between E's gate pads lies on the column at 4.56 and is part of the pin. The eb pad vias sit 0.05 um right of the eb column to keep M1.b to E's pads.
+   * - rh_icg_x1
+     - GCLK
+     - 8.88, 9.36, 10.80, 11.28
+     - The keeper's GCLK track on P4 is a second pin shape.
+   * - rh_ckmux2_x1
+     - A0
+     - 2.16, 2.64
+     - A0's track on T1 reaches 2.055 um, and the pad of MN3 sits 0.015 um left of that of MP4 to keep M1.b to it.

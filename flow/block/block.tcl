@@ -87,16 +87,19 @@ proc pack_rows {block tap_width} {
   foreach row $rows {
     set box [$row getBBox]
     set room [expr {[$box dx] - 2 * $tap_width}]
+    # A cell that does not fit waits for the next row, and the cells after it still fill this one.
     set row_cells {}
-    while {[llength $cells] > 0} {
-      set width [[[lindex $cells 0 0] getMaster] getWidth]
+    set rest {}
+    foreach cell $cells {
+      set width [[[lindex $cell 0] getMaster] getWidth]
       if {$width > $room} {
-        break
+        lappend rest $cell
+        continue
       }
-      lappend row_cells [lindex $cells 0]
-      set cells [lrange $cells 1 end]
+      lappend row_cells $cell
       set room [expr {$room - $width}]
     }
+    set cells $rest
     set x [expr {[$box xMin] + $tap_width}]
     foreach cell [lsort -integer -index 1 $row_cells] {
       set inst [lindex $cell 0]
