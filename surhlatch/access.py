@@ -54,13 +54,33 @@ def _blocks(text, kind):
 # kit rules
 
 @dataclass(frozen=True)
+class SpacingTable:
+    """A PARALLELRUNLENGTH spacing table in nm; a row or column applies above its own value."""
+    runs: tuple
+    widths: tuple
+    values: tuple
+
+    def lookup(self, width, run):
+        row = max([0] + [index for index, value in enumerate(self.widths) if width > value])
+        column = max([0] + [index for index, value in enumerate(self.runs) if run > value])
+        return self.values[row][column]
+
+    def widest(self, run):
+        """The largest spacing of any width for a parallel run up to run."""
+        column = max(index for index, value in enumerate(self.runs) if value <= run)
+        return max(row[column] for row in self.values)
+
+
+@dataclass(frozen=True)
 class ViaRules:
-    """Via1 and Metal2 rules of the kit, in nm."""
+    """Via1 and Metal2 rules of the kit, in nm; wire is the Metal2 routing width."""
     cut: int
     metal1: tuple
     metal2: tuple
     spacing: int
     metal1_spacing: int
+    wire: int
+    table: SpacingTable
 
     def landings(self):
         """(Metal1 half sizes, Metal2 half sizes) of the four ways a Via1 can be enclosed."""
@@ -96,8 +116,7 @@ def _cut(text, where):
     return width
 
 
-def _spacing(body, reach, where, layer):
-    """Spacing for a parallel run no longer than reach, for the widest row of the table."""
+def _table(body, where, layer):
     words = [word for _, line in body for word in line]
     if "SPACINGTABLE" not in words:
         raise AccessError(f"{where}: no SPACINGTABLE for {layer}")
@@ -106,17 +125,36 @@ def _spacing(body, reach, where, layer):
     if not table or table[0] != "PARALLELRUNLENGTH" or "WIDTH" not in table:
         raise AccessError(f"{where}: unreadable {layer} SPACINGTABLE")
     runs = [_nm(value, where) for value in table[1:table.index("WIDTH")]]
-    rows = " ".join(table[table.index("WIDTH"):]).split("WIDTH")[1:]
-    column = max(index for index, run in enumerate(runs) if run <= reach) if runs and runs[0] <= reach else None
-    values = []
-    for row in rows:
+    if not runs or runs != sorted(runs):
+        raise AccessError(f"{where}: unreadable {layer} SPACINGTABLE runs {runs}")
+    widths, values = [], []
+    for row in " ".join(table[table.index("WIDTH"):]).split("WIDTH")[1:]:
         cells = row.split()
-        if len(cells) != len(runs) + 1 or column is None:
+        if len(cells) != len(runs) + 1:
             raise AccessError(f"{where}: unreadable {layer} SPACINGTABLE row {row.strip()!r}")
-        values.append(_nm(cells[1 + column], where))
-    if not values:
-        raise AccessError(f"{where}: empty {layer} SPACINGTABLE")
-    return max(values)
+        widths.append(_nm(cells[0], where))
+        values.append(tuple(_nm(cell, where) for cell in cells[1:]))
+    if not widths or widths != sorted(widths):
+        raise AccessError(f"{where}: unreadable {layer} SPACINGTABLE widths {widths}")
+    return SpacingTable(tuple(runs), tuple(widths), tuple(values))
+
+
+def _spacing(body, reach, where, layer):
+    """Spacing for a parallel run no longer than reach, for the widest row of the table."""
+    table = _table(body, where, layer)
+    if table.runs[0] > reach:
+        raise AccessError(f"{where}: {layer} SPACINGTABLE starts above {reach} nm")
+    return table.widest(reach)
+
+
+def _width(body, where, layer):
+    found = [words for _, words in body if words[0] == "WIDTH" and len(words) == 3 and words[2] == ";"]
+    if len(found) != 1:
+        raise AccessError(f"{where}: expected one WIDTH for {layer}")
+    width = _nm(found[0][1], where)
+    if width <= 0:
+        raise AccessError(f"{where}: {layer} WIDTH {width} nm")
+    return width
 
 
 def kit_rules(path=None):
@@ -139,7 +177,9 @@ def kit_rules(path=None):
     # no side of a landing is longer than the cut with its endcaps
     spacing = _spacing(layers["Metal2"], cut + 2 * metal2[1], path, "Metal2")
     metal1_spacing = _spacing(layers["Metal1"], cut + 2 * metal1[1], path, "Metal1")
-    return ViaRules(cut, metal1, metal2, spacing, metal1_spacing)
+    wire = _width(layers["Metal2"], path, "Metal2")
+    table = _table(layers["Metal2"], path, "Metal2")
+    return ViaRules(cut, metal1, metal2, spacing, metal1_spacing, wire, table)
 
 
 # cell LEF
@@ -238,6 +278,13 @@ def _region(rects):
     return region.merged()
 
 
+def _run(box, rect):
+    """Parallel run length of two boxes that lie apart, negative where they only face at a corner."""
+    if box[2] <= rect[0] or rect[2] <= box[0]:
+        return min(box[3], rect[3]) - max(box[1], rect[1])
+    return min(box[2], rect[2]) - max(box[0], rect[0])
+
+
 class Layer:
     """A pin's own shapes on one metal and everyone else's, with the kit's spacing."""
 
@@ -247,14 +294,33 @@ class Layer:
         self.spacing = spacing
         self.region = _region(own)
 
-    def clear(self, landing):
-        if any(gap(landing, rect) < self.spacing ** 2 for rect in self.others):
-            return False
-        # where the landing sticks out of the pin, the merged shape must keep the spacing as a notch
-        box = db.Box(*landing)
+    def _notch_free(self, box):
+        # where the box sticks out of the pin, the merged shape must keep the spacing as a notch
+        box = db.Box(*box)
         if (db.Region(box) - self.region).is_empty():
             return True
         return (self.region + db.Region(box)).merged().space_check(self.spacing).is_empty()
+
+    def clear(self, landing):
+        if any(gap(landing, rect) < self.spacing ** 2 for rect in self.others):
+            return False
+        return self._notch_free(landing)
+
+    def clear_run(self, wire, table):
+        """Like clear, for a wire of any length, with the spacing the table gives each neighbour."""
+        width = min(wire[2] - wire[0], wire[3] - wire[1])
+        for rect in self.others:
+            wider = max(width, min(rect[2] - rect[0], rect[3] - rect[1]))
+            if gap(wire, rect) < table.lookup(wider, _run(wire, rect)) ** 2:
+                return False
+        return self._notch_free(wire)
+
+
+def exit_ways(metal2, x, y, height, via):
+    """The edges (up, down) that a Metal2 wire of the kit's width reaches from (x, y) along the column."""
+    half = via.wire // 2
+    ways = {"up": (x - half, y, x + half, height), "down": (x - half, 0, x + half, y)}
+    return [way for way, wire in ways.items() if metal2.clear_run(wire, via.table)]
 
 
 def columns(width, rules):
@@ -268,8 +334,11 @@ def _layer(macro, pin, name, spacing):
     return Layer(pin.shapes.get(name, []), others, spacing)
 
 
-def points(metal1, metal2, width, via, rules, only=None):
-    """For each Metal2 column, the first Via1 centre on metal1.own whose landings keep the kit's spacings."""
+def points(metal1, metal2, width, via, rules, only=None, height=None):
+    """For each Metal2 column, the first Via1 centre on metal1.own whose landings keep the kit's spacings.
+
+    With height given, the centre must also let a Metal2 wire leave along the column to an edge.
+    """
     step = int(round(rules.grid * NM))
     found = []
     for x in only or columns(width, rules):
@@ -279,8 +348,10 @@ def points(metal1, metal2, width, via, rules, only=None):
                 continue
             start = rect[1] + -rect[1] % step
             for y in range(start, rect[3] + 1, step):
-                if any(metal1.clear(_box(x, y, below)) and metal2.clear(_box(x, y, above))
-                       for below, above in via.landings()):
+                if not any(metal1.clear(_box(x, y, below)) and metal2.clear(_box(x, y, above))
+                           for below, above in via.landings()):
+                    continue
+                if height is None or exit_ways(metal2, x, y, height, via):
                     spot = (x, y)
                     break
             if spot:
@@ -290,24 +361,32 @@ def points(metal1, metal2, width, via, rules, only=None):
     return found
 
 
-def access_points(macro, pin, via, rules):
+def access_points(macro, pin, via, rules, exits=True):
     metal1 = _layer(macro, pin, "Metal1", via.metal1_spacing)
     metal2 = _layer(macro, pin, "Metal2", via.spacing)
-    return points(metal1, metal2, macro.width, via, rules)
+    return points(metal1, metal2, macro.width, via, rules, height=macro.height if exits else None)
+
+
+def _listed(spots):
+    return ", ".join(f"{x / NM:.2f}" for x, _ in spots) or "none"
 
 
 def check_macro(macro, via, rules):
-    """(ok, line) for each signal pin, which needs LEAST on-grid access points."""
+    """(ok, line) for each signal pin, which needs LEAST on-grid access points with a Metal2 exit."""
     signals = [pin for pin in macro.pins if pin.use not in SUPPLY]
     if not signals:
         return [(True, f"{macro.name}: no signal pins")]
     results = []
     for pin in signals:
-        points = access_points(macro, pin, via, rules)
-        where = ", ".join(f"{x / NM:.2f}" for x, _ in points) or "none"
-        good = len(points) >= LEAST
-        results.append((good, f"{macro.name} {pin.name}: {len(points)} on-grid Via1 access points "
-                              f"(x = {where}), {'meets' if good else 'below'} {LEAST}"))
+        spots = access_points(macro, pin, via, rules)
+        reached = {x for x, _ in spots}
+        pockets = [spot for spot in access_points(macro, pin, via, rules, exits=False) if spot[0] not in reached]
+        good = len(spots) >= LEAST
+        line = (f"{macro.name} {pin.name}: {len(spots)} on-grid Via1 access points with a Metal2 exit "
+                f"(x = {_listed(spots)}), {'meets' if good else 'below'} {LEAST}")
+        if pockets:
+            line += f"; no exit from x = {_listed(pockets)}"
+        results.append((good, line))
     return results
 
 

@@ -170,15 +170,19 @@ def mos(canvas, kind, gate_x, active, length=0.13, contacts=("source", "drain"))
     return columns
 
 
-# kit rules for the device rows and Via1
+# kit rules for the device rows, Via1 and Metal2
 GAT_B = 0.18
 GAT_D = 0.07
 V1_A = 0.19
 V1_C = 0.01
 V1_C1 = 0.05
+M2_A = 0.20
 M2_B = 0.21
 M2_C = 0.005
 M2_C1 = 0.05
+M2_E = 0.24
+M2_E_WIDTH = 0.39
+M2_E_RUN = 1.0
 PAD = CNT_A + 2 * CNT_D
 
 

@@ -3,13 +3,18 @@ import klayout.db as db
 from surhlatch import access, drawing
 from surhlatch.access import NM
 
-# the drawing code's copy of the kit's Via1 rules, which tests/test_access.py holds against the kit
+# the drawing code's copy of the kit's Via1 and Metal2 rules, which tests/test_access.py holds against the kit
 VIA = access.ViaRules(
     cut=round(drawing.V1_A * NM),
     metal1=(round(drawing.V1_C * NM), round(drawing.V1_C1 * NM)),
     metal2=(round(drawing.M2_C * NM), round(drawing.M2_C1 * NM)),
     spacing=round(drawing.M2_B * NM),
     metal1_spacing=round(drawing.M1_B * NM),
+    wire=round(drawing.M2_A * NM),
+    table=access.SpacingTable(
+        runs=(0, round(drawing.M2_E_RUN * NM)),
+        widths=(0, round(drawing.M2_E_WIDTH * NM)),
+        values=((round(drawing.M2_B * NM),) * 2, (round(drawing.M2_B * NM), round(drawing.M2_E * NM)))),
 )
 REACH = 960
 SIGNALS = ("input", "output")
@@ -60,11 +65,12 @@ def widen(canvas, cell, rules):
     """Give each signal pin a Metal1 flag to one more Metal2 column until it reaches access.LEAST of them.
 
     A flag keeps the Metal1 spacing to other metal and, as a notch, to the pin, and the Via1 at its
-    end keeps the Metal2 spacing. Pins that no flag within REACH can help are left as they are, and
-    the access check then fails them. Returns the flags drawn as (pin, box in um).
+    end keeps the Metal2 spacing and leaves a Metal2 wire free to the top or bottom edge. Pins that
+    no flag within REACH can help are left as they are, and the access check then fails them.
+    Returns the flags drawn as (pin, box in um).
     """
     outline = canvas.region("prBoundary").bbox()
-    width = outline.width()
+    width, height = outline.width(), outline.height()
     drawn = []
     for pin, spots in sorted(_labels(canvas, cell.pins).items()):
         metal1 = canvas.region("Metal1")
@@ -75,7 +81,7 @@ def widen(canvas, cell, rules):
         others = _rects(metal1.not_interacting(probe))
         metal2 = access.Layer([], _rects(canvas.region("Metal2")), VIA.spacing)
         layer = access.Layer(own, others, VIA.metal1_spacing)
-        have = {x for x, _ in access.points(layer, metal2, width, VIA, rules)}
+        have = {x for x, _ in access.points(layer, metal2, width, VIA, rules, height=height)}
         label_y = min(spot.y for spot in spots)
         while len(have) < access.LEAST:
             flag = None
@@ -83,7 +89,7 @@ def widen(canvas, cell, rules):
                 if not layer.clear(box):
                     continue
                 wider = access.Layer(layer.own + [box], others, VIA.metal1_spacing)
-                if access.points(wider, metal2, width, VIA, rules, only=[column]):
+                if access.points(wider, metal2, width, VIA, rules, only=[column], height=height):
                     flag = column, box, wider
                     break
             if flag is None:

@@ -62,3 +62,19 @@ def test_flag_spacing_limit():
     assert [box[0] for _, box in flags.widen(inside, CELL, RULES)] == [0.575]
     past = stripe_cell([(0.10, 1.0, 0.40, 4.0)])
     assert [box[2] for _, box in flags.widen(past, CELL, RULES)] == [1.825]
+
+
+def test_flag_skips_a_column_that_no_wire_leaves():
+    # Metal2 above and below the column at 0.72 leaves a Via1 room but no way out, so the flag goes right
+    canvas = stripe_cell()
+    for box in ((0.57, 0.30, 0.87, 0.50), (0.57, 4.50, 0.87, 4.70)):
+        canvas.box("Metal2", *box)
+    drawn = flags.widen(canvas, CELL, RULES)
+    assert [box[2] for _, box in drawn] == [1.825]
+
+
+def test_flag_takes_the_nearer_column_when_it_has_a_way_out():
+    canvas = stripe_cell()
+    canvas.box("Metal2", 0.57, 0.30, 0.87, 0.50)
+    drawn = flags.widen(canvas, CELL, RULES)
+    assert [box[0] for _, box in drawn] == [0.575]

@@ -22,7 +22,7 @@ Single steps are targets of their own, so a change rebuilds only what it touches
 | `make tech` | generates the lclayout technology file and the site LEF into `build/tech/` |
 | `make gds CELL=rh_inv_x1` | draws one cell into `build/gds/` |
 | `make lef CELL=...` | derives one cell's LEF into `build/lef/` |
-| `make cells` | draws and abstracts every cell, then checks the wall-to-diffusion clearance and that each signal pin reaches two Metal2 columns |
+| `make cells` | draws and abstracts every cell, then checks the wall-to-diffusion clearance and that each signal pin reaches two Metal2 columns that a wire can leave |
 | `make extract` | writes the extracted netlists to `build/extracted/` through `signoff extract` |
 | `make characterise` | the project's own ngspice characterisation, Liberty for both corners in `build/lib/` |
 | `make models` | Verilog models with specify blocks from the typical Liberty |
