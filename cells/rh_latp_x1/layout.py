@@ -58,8 +58,8 @@ def sections():
     )
     output = (
         [[d("VSS", VSS_Y), g("X2", 1.0, "MN14", -0.085), d("cn"), g("X0", 1.0, "MN13", 0.085),
-          d("qn", LOW, name="qn_n", extra=(0.24, 0.19)), g("Q", 0.15, "MN15", -0.065), d("VSS", VSS_Y),
-          g("qn", 0.74, "MN16", -0.155), d("Q", N1, name="q_n")]],
+          d("qn", N1, name="qn_n", extra=(0.24, 0.19)), g("Q", 0.15, "MN15", -0.065),
+          d("VSS", VSS_Y, name="keeper_vss"), g("qn", 0.74, "MN16", -0.155), d("Q", N1, name="q_n")]],
         [[d("VDD", VDD_Y), g("X2", 1.96, "MP14", -0.085), d("cp"), g("X0", 1.96, "MP13", 0.085),
           d("qn", P1, name="qn_p", extra=(0.24, 0.19)), g("Q", 0.15, "MP15", -0.065), d("VDD", VDD_Y),
           g("qn", 1.12, "MP16", -0.155), d("Q", P1, name="q_p")]],
@@ -164,14 +164,16 @@ def gates(canvas, items):
             gate_pad(canvas, pad_x, P_PAD, item["x"], 0.13, high + 0.18)
 
 
-def supply_straps(canvas, template, every):
+def supply_straps(canvas, template, every, narrow=()):
+    """Contact pads and straps to the rails; a VSS pad named in narrow is no wider than its contact."""
     half = CNT_A / 2
     for item in every:
         if "width" in item or item["net"] not in ("VSS", "VDD"):
             continue
         x = item["x"]
         if item["net"] == "VSS":
-            canvas.box("Metal1", x - 0.13, VSS_Y - half, x + 0.13, VSS_Y + half)
+            side, end = (half, half + 0.05) if item.get("name") in narrow else (0.13, half)
+            canvas.box("Metal1", x - side, VSS_Y - end, x + side, VSS_Y + end)
             canvas.box("Metal1", x - LINE / 2, 0, x + LINE / 2, VSS_Y + half)
         else:
             canvas.box("Metal1", x - 0.13, VDD_Y - half, x + 0.13, VDD_Y + half)
@@ -181,7 +183,8 @@ def supply_straps(canvas, template, every):
 def draw(canvas, template):
     items, walls, _, every = place(canvas, template)
     gates(canvas, items)
-    supply_straps(canvas, template, every)
+    # Q's pin track on LOW passes 0.18 um right of the keeper's VSS pad
+    supply_straps(canvas, template, every, narrow=("keeper_vss",))
     wires = Wiring(canvas, items)
     route(wires)
     width = SITES * template.site_width
@@ -299,28 +302,33 @@ def route(w):
     w.stub(x("MP9"), P_PAD, P1)
 
     # qn and Q, the keeper loop
-    # Every Metal1 track over the keeper is taken by a trunk, so qn joins its gates on horizontal
-    # Metal2 below N1 and above P_PAD. N1 stays free of Metal2 over Q's track, which reaches the
-    # Metal2 columns at 7.44 and 7.92.
-    column = x("qn_n")
-    w.low_pad(column - END, column + END)
-    via1(c, column, LOW)
-    w.track(P1, column, left=0.30)
-    w.pad_via(x("MN16"), "n", 1)
-    w.pad_via(x("MP16"), "p", 1)
-    w.metal2(x("MN16"), N_PAD_VIA, P_PAD_VIA)
-    top = P_PAD_VIA + END
-    c.box("Metal2", column - M2_WIDTH / 2, LOW - END, x("MN16") + M2_WIDTH / 2, LOW + M2_WIDTH / 2)
-    c.box("Metal2", x("MN16") - M2_WIDTH / 2, LOW - END, x("MN16") + M2_WIDTH / 2, N_PAD_VIA)
-    c.box("Metal2", column - M2_WIDTH / 2, top - M2_WIDTH, x("MN16") + M2_WIDTH / 2, top)
-    c.box("Metal2", column - M2_WIDTH / 2, top - M2_WIDTH, column + M2_WIDTH / 2, P1 + END)
-    via1(c, column, P1)
-    column = x("q_n")
-    w.metal2(column, N1, P1)
-    w.track(N1, 7.44, column)
-    w.track(P1, x("MP15"), column, left=0.08)
-    w.stub(x("MN15"), N1, N_PAD)
-    w.stub(x("MP15"), P_PAD, P1)
+    # qn joins its drains to the gates of MN16 and MP16 on N1 and P1, and Q's Metal2 reaches round
+    # it from the gates to the drains. Q's pin is a track on LOW, and Q's Metal2 starts 1.475 um up,
+    # so a Via1 on the columns at 8.88 and 9.36 leaves Metal2 free to the bottom edge and, at 8.88,
+    # room upwards for a patch of the least Metal2 area.
+    qn = x("qn_n")
+    w.track(N1, qn, x("MN16"), right=0.08)
+    w.track(P1, qn, x("MP16"), right=0.08)
+    w.stub(x("MN16"), N1, N_PAD)
+    w.stub(x("MP16"), P_PAD, P1)
+    w.metal2(qn, N1, P1)
+
+    gate, drain = x("MN15"), x("q_n")
+    half = M2_WIDTH / 2
+    w.pad_via(gate, "n", -1)
+    w.pad_via(x("MP15"), "p", -1)
+    # the NMOS drain's via sits 0.025 um right of the drain to keep M1.b to the pad of MN16
+    right = drain + 0.025
+    c.box("Metal2", gate - half, N_PAD_VIA - half, gate + half, P1 + END)
+    c.box("Metal2", gate - half, N_PAD_VIA - half, right + half, N_PAD_VIA + half)
+    c.box("Metal2", gate - half, P1 - half, drain + half, P1 + END)
+    for y in (N_PAD_VIA, P_PAD_VIA):
+        via1(c, gate, y)
+    via1(c, right, N_PAD_VIA, horizontal=False)
+    via1(c, drain, P1)
+    w.stub(drain, LOW, N_PAD_VIA)
+    # the island over the PMOS drain reaches down towards P_PAD for M1.d
+    c.box("Metal1", drain - END, 3.43, drain + END, P1 + TRACK / 2)
 
     # node labels on their own Metal1
     spots = {
@@ -339,4 +347,4 @@ def route(w):
     # pins
     c.pin("D", x("MN4") - LINE / 2, B1 - 0.07, 3.12 + END, B1 + 0.14)
     c.pin("CLK", 0.24 - END, B1 - 0.07, x("MN0") + LINE / 2, B1 + 0.14)
-    c.pin("Q", x("MN15"), N1 - TRACK / 2, x("q_n"), N1 + TRACK / 2)
+    c.pin("Q", 8.75, LOW - TRACK / 2, 9.36 + END, LOW + TRACK / 2)
