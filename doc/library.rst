@@ -326,9 +326,16 @@ Each cell below falls back to a klayout.db script in ``cells/CELL/layout.py``.
 Pin access
 ----------
 
-Every signal pin reaches at least two Metal2 columns (x = 0.24 + 0.48 j in the cell), so that the router has a second way in when a neighbour takes one column. A column counts when a Via1 of the kit (0.19 um cut, Metal1 enclosure 0.01 and 0.05 um, Metal2 enclosure 0.005 and 0.05 um, in either orientation) can be centred on the pin's Metal1 on that column, with its Metal1 landing 0.18 um (M1.b) from the cell's other Metal1 and, as a notch, from the pin itself, and its Metal2 landing 0.21 um (M2.b) from every Metal2 of the LEF that is not the pin's. ``python -m surhlatch.access``, which ``make cells`` runs on every cell, reads these rules from the kit's technology LEF and the pins from the cell's LEF, and fails a cell with a signal pin on fewer than two columns.
+Every signal pin reaches at least two Metal2 columns (x = 0.24 + 0.48 j in the cell) from which a wire can leave the cell, so that the router has a second way in when a neighbour takes one column. A column counts when both conditions below hold.
 
-After the drawing and the post-pass, ``surhlatch/flags.py`` gives a signal pin on a single column a Metal1 flag, a 0.21 um bar from the pin to the nearest column no more than two column pitches away that keeps the same spacings. The build draws flags on A and Y of rh_inv_x1, A of rh_buf_x4, CLK of rh_icg_x1, Y of rh_ckmux2_x1 and Y of both tie cells. The pins below reach their columns through their own drawing.
+* A Via1 of the kit (0.19 um cut, Metal1 enclosure 0.01 and 0.05 um, Metal2 enclosure 0.005 and 0.05 um, in either orientation) can be centred on the pin's Metal1 on that column, with its Metal1 landing 0.18 um (M1.b) from the cell's other Metal1 and, as a notch, from the pin itself, and its Metal2 landing 0.21 um (M2.b) from every Metal2 of the LEF that is not the pin's.
+* From the centre of that Via1, a Metal2 wire of the kit's routing width (0.20 um) can run along the column to the top or the bottom edge of the cell. The wire keeps the spacing of the kit's Metal2 table to every other Metal2 of the LEF and, as a notch, to the pin's own Metal2. That spacing is 0.21 um, or 0.24 um beside Metal2 wider than 0.39 um over a parallel run longer than 1.0 um (M2.e).
+
+``python -m surhlatch.access``, which ``make cells`` runs on every cell, reads these rules from the kit's technology LEF and the pins from the cell's LEF. It fails a cell with a signal pin on fewer than two such columns and names the columns that a Via1 reaches but no wire leaves. The check tries every y on the 0.005 um grid along the pin, whereas OpenROAD's pin access tries the Metal1 tracks and the centre of each pin rectangle first, and it leaves out the patch that the router adds to a short Metal2 wire for the least area.
+
+A Via2 on the landing is not counted as a way out, because it fits on nearly every landing and so cannot tell a pocket from an open column. The kit sets no spacing between Via1 and Via2 cuts, and the cells draw no Metal3. The kit's Via2 definitions, which the router uses, cover the cut with 0.21 by 0.29 um of Metal2, 0.005 um wider on each side than the Via1 landing. A Via2 therefore fits wherever the Via1 landing keeps M2.b with 0.005 um to spare and the column holds the least Metal2 area (0.144 um2, or 0.72 um of a 0.20 um wire). The two columns that Q of rh_latp_x1 had at commit 50c9318 (``tests/cases/rh_latp_x1_q_pockets.lef``) were such pockets. Between the Metal2 of qn and X0, a wire could run from y = 0.965 to 1.71 um on x = 7.44 and from 0.985 to 3.025 um on x = 7.92. OpenROAD's pin access took both columns, since, as its source reads, it accepts a Via1 with a clean Metal2 stub of three wire widths (0.60 um) and leaves the minimum area out. In the stress block below, the finished routes left Q through a Via2 in the pocket, but the first iteration of detailed routing ended with 15 to 20 violations. In the run with 6 rows all 15 were Q's Metal2 run along the columns into the latch's own Metal2 (qn's at LOW, X0's and X2's above N1). The Metal2 rule fails both columns, and so tells them from open ones.
+
+After the drawing and the post-pass, ``surhlatch/flags.py`` gives a signal pin on a single column a Metal1 flag, a 0.21 um bar from the pin to the nearest column no more than two column pitches away that meets both conditions. The build draws flags on A and Y of rh_inv_x1, A of rh_buf_x4, CLK of rh_icg_x1, Y of rh_ckmux2_x1 and Y of both tie cells. The pins below reach their columns through their own drawing.
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +346,8 @@ After the drawing and the post-pass, ``surhlatch/flags.py`` gives a signal pin o
      - Drawing
    * - rh_latp_x1
      - Q
-     - 7.44, 7.92
-     - qn joins its gates on Metal2 below N1 and above the PMOS gate pads, so no Metal2 crosses N1 near Q, and Q's track on N1 runs left over both columns.
+     - 8.88, 9.36
+     - qn joins its drains to the gates of MN16 and MP16 on N1 and P1, and Q's Metal2 runs round it from the gates to the drains, no lower than 1.475 um. Q's pin is a Metal1 track on LOW (y = 0.63 um) beside the keeper's VSS pad, which is no wider than its contact, and both columns leave it downwards.
    * - rh_latp_x1
      - D
      - 2.64, 3.12
@@ -357,3 +364,27 @@ After the drawing and the post-pass, ``surhlatch/flags.py`` gives a signal pin o
      - A0
      - 2.16, 2.64
      - A0's track on T1 reaches 2.055 um, and the pad of MN3 sits 0.015 um left of that of MP4 to keep M1.b to it.
+
+The stress block ``tests/cases/latch_chain_block.v`` chains 30 rh_latp_x1 through 30 rh_inv_x1 between two rh_buf_x4 (62 instances, 1166 sites). ``flow/block/block.tcl`` placed and routed it in 5, 6 and 7 rows with its seed of 1 and NUM_CORES = 2, where the cells take 98.4, 98.1 and 98.0% of the sites between the row-end taps. The table gives the violations that detailed routing counted after its first iteration and, in parentheses, the Recheck markers among them. As the router's source reads, a Recheck marker is no design-rule violation but a place where its connectivity step removed redundant wire of a net, to be checked again in the next iteration. Every Recheck marker of these runs lay on clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Q off the columns (views built from 4568bfa)
+     - Q in pockets (views of 50c9318)
+     - Q on LOW (this drawing)
+   * - 5
+     - 2 (0)
+     - 19 (6)
+     - 0 (0)
+   * - 6
+     - 4 (0)
+     - 15 (0)
+     - 8 (7)
+   * - 7
+     - 2 (0)
+     - 20 (0)
+     - 11 (9)
+
+Every run ended with no violation. The runs with Q on LOW reached none after at most two iterations and the others after four, and in them every Q connection took a Via1 on 8.88 or 9.36 at y = 0.63 um. With Q on LOW, the first iteration left no more design-rule violations (0, 1 and 2 for 5, 6 and 7 rows) than with Q off the columns (2, 4 and 2), but with the Recheck markers its count is higher at 6 and 7 rows. The same runs with the seed set to 2 and then 3 in a copy of the flow file gave 8, 6, 7 and 4, 6, 7 violations with the views of 4568bfa, and 9, 2, 2 and 1, 2, 0 with this drawing.
