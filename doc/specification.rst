@@ -68,9 +68,11 @@ Every limit has a test case in tests/cases/ that lies exactly at the limit and m
 Upset study
 -----------
 
-A double-exponential current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 5 ps and tf = 50 ps is injected into each struck node of the extracted netlist, at both corners. The value of the node just before the strike is read from the simulation, and the current pulls the node towards the other rail. The time step is at most 1 ps from the strike until 200 ps after it. A struck NMOS drain can only pull its node down and a PMOS drain only up, so a node whose drains are all NMOS is struck only while it holds 1, and one whose drains are all PMOS only while it holds 0. The drain types are read from the extracted netlist. A state in which no drain of a node can act is listed in the report, and the node is not struck in it.
+A double-exponential current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 5 ps and tf = 50 ps is injected into each struck node of the extracted netlist, at both corners. The time step is at most 1 ps from the strike until 200 ps after it.
 
-The charge is bisected on a logarithmic scale between 0.1 and 1000 fC, in at most 12 steps, until the interval is within 0.5% of its upper end. The upper end is reported. A node that upsets at 0.1 fC is reported as below 0.1 fC, and one that does not upset at 1000 fC as above 1000 fC. A run is judged once it has settled, that is once every storage node and the output have stayed within 10% of VDD of one rail for 0.5 ns. Settling is checked every 0.5 ns from 1 ns after the strike, and the run is judged at the first check at which it has settled. A run that has not settled 20 ns after the strike is undecided and stops the study with an error. A latch is upset when its output settles on the wrong value. The clock gate, the clock mux and the pulse generator are upset when their output crosses VDD/2 between the strike and the check at which the run is judged, or settles on the wrong value.
+The direction of the current follows the drains on the node, that is the drain and source terminals of the transistors connected to it, whose types are read from the extracted netlist. A struck NMOS drain pulls its node down and a struck PMOS drain pulls it up, also where the node already sits at that rail, because the strike then drives the node beyond the rail until the junction clamps it. This strengthens a transistor whose source is the node (cn in rh_icg_x1 is the source of the upper NMOS of the C-element stack). A node whose drains are all NMOS is therefore pulled down in every state, and a node whose drains are all PMOS is pulled up in every state, alone and in pairs. A node with drains of both types is pulled towards the rail opposite to its value just before the strike, as read from the simulation, where a level above VDD/2 is 1 and one below is 0. A node without drains is never struck, and the report lists it with that reason.
+
+The charge is bisected on a logarithmic scale between 0.1 and 1000 fC, in at most 12 steps, until the interval is within 0.5% of its upper end. The upper end is reported. A node that upsets at 0.1 fC is reported as below 0.1 fC, and one that does not upset at 1000 fC as above 1000 fC. A run is judged once it has settled, that is once every storage node and the output have stayed within 10% of VDD of one rail, or beyond that rail, for 0.5 ns. Settling is checked every 0.5 ns from 1 ns after the strike, and the run is judged at the first check at which it has settled. A run that has not settled 20 ns after the strike is undecided and stops the study with an error. A latch is upset when its output settles on the wrong value. The clock gate, the clock mux and the pulse generator are upset when their output crosses VDD/2 between the strike and the check at which the run is judged, or settles on the wrong value.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +85,7 @@ The charge is bisected on a logarithmic scale between 0.1 and 1000 fC, in at mos
    * - clock node of a latch
      - every internal net driven from CLK, in the opaque phase, with each stored value and D opposite to it
    * - storage pair
-     - both nets of every listed pair struck at the same instant with equal charge, in the opaque phase and with D as for a storage node. A pair is struck only in the stored values in which both its drains can act. A PMOS drain acts when its node is at 0 and an NMOS drain when its node is at 1. A clock buffer drain and a drain of an any-drain pair act in either value, unless every drain on the node is of one type, in which case they act as that type does. The reported figure is the charge on each drain.
+     - both nets of every listed pair struck at the same instant with equal charge, in the opaque phase and with D as for a storage node. Each node of the pair is pulled in the direction set out above, and the pair is struck only in the states in which that direction belongs to the drain the pair lists (up for a PMOS drain, down for an NMOS drain). On a node with drains of both types a PMOS drain therefore acts when the node is at 0 and an NMOS drain when it is at 1, and on a node with drains of one type the listed drain of that type acts in every state. A clock buffer drain and a drain of an any-drain pair stand for either type. Any-drain pairs are struck in every state, not only in the opaque phase. The reported figure is the charge on each drain.
    * - node of rh_ckmux2_x1
      - every internal net, with clk_sel at each value and each clock held at each level
    * - node of rh_pgen_x1
@@ -123,7 +125,7 @@ Comparison with the references
 
 The figure of a storage node X0 to X3 is the least of its own critical charge and the charge on each drain of every listed pair that contains one of its drains. A clock node is figured the same way, from its own critical charge and the pairs that contain its drains. A node of rh_pdet_x1 has its own critical charge only. The figure of a reference is its weakest storage node, the least critical charge over its storage nodes and the states that hold. The storage nodes of so2001_lat_x1 and so1989_lat_x1 are their split nodes and output node, and those of a kit cell are the nodes of its feedback loop.
 
-Every compared node of a hardened cell must have a higher figure than each of its references, at both corners. A figure above 1000 fC is higher than any figure within the range, and a figure below 0.1 fC is lower. Where both figures are above 1000 fC, or both below 0.1 fC, the comparison is undecided and counts as a miss. A compared node that is struck in no state, alone or in a pair, because no drain on it can act, has no figure, and that also counts as a miss. Every miss is printed on the miss list with the cell, reference, node, corner and both figures. rh_ckmux2_x1 holds no state and has no pass rule. Its figures are printed beside those of sg13g2_mux2_1.
+Every compared node of a hardened cell must have a higher figure than each of its references, at both corners. A figure above 1000 fC is higher than any figure within the range, and a figure below 0.1 fC is lower. Where both figures are above 1000 fC, or both below 0.1 fC, the comparison is undecided and counts as a miss. A compared node without drains is never struck and has no figure, and that also counts as a miss. Every miss is printed on the miss list with the cell, reference, node, corner and both figures. rh_ckmux2_x1 holds no state and has no pass rule. Its figures are printed beside those of sg13g2_mux2_1.
 
 Pulse clocking
 --------------

@@ -106,22 +106,49 @@ class RecordingSession:
         return {name: 0.0 for name in point.figures}
 
 
-@pytest.mark.parametrize("levels", [{"a": 1.2, "b": 0.0}, {"a": 0.0, "b": 1.2}])
-def test_node_is_pulled_towards_the_other_rail(levels):
-    item = fake_bench()
+def first_amplitudes(item, strike):
+    """Signed amplitude of each strike source in the first run of a search."""
     session = RecordingSession()
-    item.search(session, bench.Strike(label="a+b", nets=("a", "b"), group="pair"), levels)
-    first = session.commands[0]
+    item.search(session, strike)
+    found = {}
+    for net in strike.nets:
+        line = next(command for command in session.commands[0]
+                    if command.startswith(f"alter @i_strike{item.sources[net]}["))
+        found[net] = float(line.split("[ ")[1].split()[1])
+    return found
+
+
+BOTH = frozenset("np")
+
+
+@pytest.mark.parametrize("levels", [{"a": 1.2, "b": 0.0}, {"a": 0.0, "b": 1.2}, {"a": 1.29, "b": -0.22},
+                                    {"a": -0.22, "b": 1.29}])
+def test_node_with_both_drain_types_is_pulled_towards_the_other_rail(levels):
+    item = fake_bench()
+    signs = bench.pulls(levels, {"a": BOTH, "b": BOTH}, ("a", "b"), 1.2)
+    found = first_amplitudes(item, bench.Strike(label="a+b", nets=("a", "b"), group="pair", signs=signs))
     for net, level in levels.items():
-        line = next(command for command in first if command.startswith(f"alter @i_strike{item.sources[net]}["))
-        amplitude = float(line.split("[ ")[1].split()[1])
-        assert (amplitude < 0) == (level > 0.6)
-        assert abs(abs(amplitude) * (bench.FALL_S - bench.RISE_S) - HIGHEST_FC * 1e-15) < 1e-18
+        assert (found[net] < 0) == (level > 0.6)
+        assert abs(abs(found[net]) * (bench.FALL_S - bench.RISE_S) - HIGHEST_FC * 1e-15) < 1e-18
 
 
 def test_level_must_be_read_before_a_strike():
     with pytest.raises(UpsetError, match="no level read"):
-        bench.pulls({"a": 1.2}, ("a", "b"), 1.2)
+        bench.pulls({"a": 1.2}, {"a": BOTH, "b": BOTH}, ("a", "b"), 1.2)
+
+
+def test_strike_without_a_direction_fails():
+    item = fake_bench()
+    with pytest.raises(UpsetError, match="no strike direction"):
+        item.search(RecordingSession(), bench.Strike(label="a", nets=("a",), group="clock"))
+    with pytest.raises(UpsetError, match="no strike direction"):
+        item.search(RecordingSession(), bench.Strike(label="a+b", nets=("a", "b"), group="pair",
+                                                     signs={"a": -1.0}))
+
+
+def test_unknown_drain_type_fails():
+    with pytest.raises(UpsetError, match="unknown drain types"):
+        bench.acting(frozenset("nq"), 0.0, 1.2)
 
 
 def both_types(cell):
@@ -323,9 +350,12 @@ def test_one_real_pair_strike_on_the_latch(tmp_path):
     with Session(item.deck, tmp_path) as session:
         levels, holds, _ = item.probe(session)
         assert holds and levels["X0"] > 1.1 and levels["X1"] < 0.1
-        single = item.search(session, bench.Strike(label="X0", nets=("X0",), group="storage"), levels)
+        types = both_types(cell)
+        single = item.search(session, bench.Strike(label="X0", nets=("X0",), group="storage",
+                                                   signs=bench.pulls(levels, types, ("X0",), VDD)))
         assert single.trials >= 1
-        bench_pair = item.search(session, bench.Strike(label="X0+X2", nets=("X0", "X2"), group="pair"), levels)
+        bench_pair = item.search(session, bench.Strike(label="X0+X2", nets=("X0", "X2"), group="pair",
+                                                       signs=bench.pulls(levels, types, ("X0", "X2"), VDD)))
     assert not bench_pair.bound and LOWEST_FC < bench_pair.value < HIGHEST_FC
     assert bench_pair.key() <= single.key()
 
@@ -477,61 +507,103 @@ def test_missing_subcircuit_fails_the_drain_types(tmp_path):
 
 
 ONE_TYPE = {"cn": frozenset("n"), "cp": frozenset("p")}
+ICG_STATE = "stored 1 opaque E=0"
 
 
-@pytest.mark.parametrize("net, held, struck", [("cn", 1, True), ("cn", 0, False), ("cp", 0, True), ("cp", 1, False)])
-def test_node_with_drains_of_one_type_is_struck_only_where_they_act(net, held, struck):
+def icg_case(levels):
     cell = subjects.project("rh_icg_x1")
     types = dict(both_types(cell), **ONE_TYPE)
-    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque E=0")
-    levels = {name: VDD for name, _ in cell.struck()}
-    levels[net] = held * VDD
+    state = next(item for item in bench.states(cell) if item.label == ICG_STATE)
     found, idle = bench.strikes(cell, state, levels, VDD, types)
-    singles = [strike.label for strike in found if strike.group != "pair"]
-    pairs = [strike for strike in found if strike.group == "pair" and net in strike.nets]
-    assert (net in singles) is struck and (net in idle) is not struck
-    assert bool(pairs) is struck
-    if struck:
-        sign = bench.pulls(levels, (net,), VDD)[net]
-        assert sign == (-1.0 if net == "cn" else 1.0)
+    return cell, {strike.label: strike for strike in found}, idle
 
 
-def test_pair_with_a_node_of_one_type_follows_that_node():
+@pytest.mark.parametrize("net, level", [("cn", 0.0), ("cn", VDD), ("cn", -0.22), ("cp", 0.0), ("cp", VDD),
+                                        ("cp", 1.29)])
+def test_node_with_drains_of_one_type_is_struck_in_their_direction_at_either_level(net, level):
     cell = subjects.project("rh_icg_x1")
-    types = dict(both_types(cell), **ONE_TYPE)
-    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque E=0")
+    levels = {name: VDD for name, _ in cell.struck()}
+    levels[net] = level
+    _, struck, idle = icg_case(levels)
+    sign = -1.0 if net == "cn" else 1.0
+    assert net in struck and net not in idle
+    assert struck[net].signs == {net: sign}
+    pair = struck[f"{net}+gn_a"]
+    assert pair.signs[net] == sign and pair.signs["gn_a"] == -1.0
+    assert f"drains,gn_a:pn,{net}:pn" in pair.entries
+    found = first_amplitudes(fake_bench(), bench.Strike(label="a", nets=("a",), group="clock",
+                                                         signs={"a": sign}))
+    assert (found["a"] > 0) is (net == "cp")
+
+
+@pytest.mark.parametrize("level", [0.0, VDD, -0.22, 1.29])
+def test_node_with_both_drain_types_keeps_the_opposite_rail_rule(level):
+    cell = subjects.project("rh_icg_x1")
+    levels = {name: VDD for name, _ in cell.struck()}
+    levels["gn_a"] = level
+    _, struck, _ = icg_case(levels)
+    assert struck["gn_a"].signs == {"gn_a": -1.0 if level > VDD / 2 else 1.0}
+
+
+@pytest.mark.parametrize("gn_a, cn", [(0.0, 0.0), (0.0, VDD), (VDD, 0.0), (VDD, VDD)])
+def test_pair_of_a_node_with_both_types_and_one_with_one_type(gn_a, cn):
+    cell = subjects.project("rh_icg_x1")
     levels = {name: 0.0 for name, _ in cell.struck()}
-    levels["cn"] = VDD
+    levels.update(gn_a=gn_a, cn=cn, cp=VDD - cn)
+    _, struck, _ = icg_case(levels)
+    pair = struck["cn+gn_a"]
+    assert pair.entries == ["drains,gn_a:pn,cn:pn"]
+    assert pair.signs == {"gn_a": -1.0 if gn_a > VDD / 2 else 1.0, "cn": -1.0}
+    assert struck["cp+gn_a"].signs == {"gn_a": -1.0 if gn_a > VDD / 2 else 1.0, "cp": 1.0}
+
+
+@pytest.mark.parametrize("x0", [0.0, VDD])
+def test_listed_drain_of_a_node_with_one_type_acts_at_either_level(x0):
+    cell = subjects.project("rh_latp_x1")
+    types = dict(both_types(cell), X0=frozenset("n"))
+    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque D=1")
+    levels = {net: VDD for net, _ in cell.struck()}
+    levels["X0"] = x0
     found, _ = bench.strikes(cell, state, levels, VDD, types)
-    labels = sum((strike.entries for strike in found), [])
-    assert "drains,gn_a:pn,cn:pn" in labels and "drains,gn_a:pn,cp:pn" in labels
-    levels["cn"], levels["cp"] = 0.0, VDD
-    found, _ = bench.strikes(cell, state, levels, VDD, types)
-    labels = sum((strike.entries for strike in found), [])
-    assert "drains,gn_a:pn,cn:pn" not in labels and "drains,gn_a:pn,cp:pn" not in labels
+    labels = {label: strike for strike in found for label in strike.entries}
+    assert labels["value,X0:n,X2:n"].signs == {"X0": -1.0, "X2": -1.0}
+    assert "value,X0:p,X2:p" not in labels and "adjacent,X0:p,X1:n" not in labels
 
 
 def test_node_without_drains_is_never_struck():
     assert not bench.acts("pn", frozenset(), 0.0, VDD) and not bench.acts("pn", frozenset(), VDD, VDD)
     with pytest.raises(UpsetError, match="unknown drain role"):
         bench.acts("q", frozenset("n"), VDD, VDD)
+    with pytest.raises(UpsetError, match="no drain"):
+        bench.pulls({"cn": 0.0}, {"cn": frozenset()}, ("cn",), VDD)
+    cell = subjects.project("rh_icg_x1")
+    types = dict(both_types(cell), cn=frozenset())
+    for level in (0.0, VDD):
+        levels = {name: level for name, _ in cell.struck()}
+        for state in bench.states(cell):
+            found, idle = bench.strikes(cell, state, levels, VDD, types)
+            assert not any("cn" in strike.nets for strike in found), state.label
+            assert idle == (["cn"] if "clock" in state.groups else []), state.label
 
 
 def idle_figures():
     data = figures("rh_icg_x1", TYP, {"X0": {"bound": "above"}})
-    data["nodes"]["cn"] = {"group": "clock", "drain_types": "n", "least": None, "idle": ["stored 1 opaque E=1"]}
+    data["nodes"]["cn"] = {"group": "clock", "drain_types": "", "least": None,
+                           "idle": ["stored 1 opaque E=1", "stored 0 opaque E=1"]}
     data["compared"].append("cn")
     data["drains"]["cn"] = ["cn"]
     return data
 
 
-def test_node_whose_drains_never_act_is_a_miss_not_a_pass():
+def test_node_without_drains_is_a_miss_not_a_pass():
     hardened = {TYP: idle_figures()}
     kit = {"sg13g2_lgcp_1": {TYP: figures("sg13g2_lgcp_1", TYP, {"net1": {"fC": 30.0}}, reference=True)}}
     rows, misses = report.compare(hardened, kit, [TYP])
     row = next(row for row in rows if row["node"] == "cn")
-    assert row["figure"] is None and report.verdict_text(row) == "no drain acts, miss"
-    assert any(line.startswith("miss: rh_icg_x1 cn at typ_1p20V_25C: no drain of the node acts") for line in misses)
+    assert row["figure"] is None and report.verdict_text(row) == "no drain, miss"
+    assert any(line.startswith("miss: rh_icg_x1 cn at typ_1p20V_25C: no drain lies on the node") for line in misses)
+    text = "\n".join(report.cell_section("rh_icg_x1", {TYP: dict(hardened[TYP], excluded=[])}))
+    assert "because no drain lies on them: cn." in text
 
 
 def test_node_never_struck_without_a_reason_fails():
@@ -539,6 +611,39 @@ def test_node_never_struck_without_a_reason_fails():
     data["nodes"]["cn"]["idle"] = []
     with pytest.raises(UpsetError, match="no critical charge"):
         report.node_figure(data, "cn")
+
+
+@pytest.mark.parametrize("pulls, text", [({"cn": "down"}, "stored 1, opaque, D = 0, pulled down"),
+                                         ({"gn_a": "up", "cn": "down"}, "stored 1, opaque, D = 0, gn_a up, cn down")])
+def test_state_text_names_the_strike_direction(pulls, text):
+    item = {"stored": 1, "phase": "opaque", "data": 0, "pulls": pulls, "charge": {"fC": 24.25}}
+    assert report.state_text(item) == text
+
+
+# a level beyond its rail
+
+@pytest.mark.parametrize("window", [(-0.22, -0.05), (-0.22, BAND - STEP), (1.25, 1.29), (VDD - BAND + STEP, 1.29)])
+def test_node_beyond_its_rail_is_settled(window):
+    assert bench.unsettled({"a": window}, VDD) == []
+
+
+def test_zero_charge_run_reads_nodes_beyond_their_rails(tmp_path):
+    item = settling_bench(("a", "b"))
+    path = tmp_path / "fake.spice"
+    path.write_text(".subckt fake A0 A1 S Y VDD VSS\n"
+                    "v_a a VSS dc 1.29\n"
+                    "v_b b VSS dc -0.22\n"
+                    "v_y Y VSS dc -0.1\n"
+                    ".ends\n")
+    item.deck.netlist = Netlist(path=path, cell="fake", ports=["A0", "A1", "S", "Y", "VDD", "VSS"], devices=0,
+                                digest="")
+    item.nodes = {"a": "xcell.a", "b": "xcell.b", "Y": "Y"}
+    with Session(item.deck, tmp_path / "run") as session:
+        levels, holds, figures = item.probe(session)
+    assert holds and figures["settled_ns"] == pytest.approx(bench.FIRST_CHECK_NS)
+    assert levels["a"] == pytest.approx(1.29, abs=1e-6) and levels["b"] == pytest.approx(-0.22, abs=1e-6)
+    types = {"a": BOTH, "b": BOTH, "Y": BOTH}
+    assert bench.pulls(levels, types, ("a", "b"), VDD) == {"a": -1.0, "b": 1.0}
 
 
 # overshoot
@@ -578,6 +683,16 @@ def test_kit_figures_of_an_older_study_fail(tmp_path):
             del figures["latest_settling_ns"]
     report.write_kit(kept["cells"], path)
     with pytest.raises(UpsetError, match="lacks latest_settling_ns"):
+        report.load_kit(path)
+
+
+def test_kit_figures_without_strike_directions_fail(tmp_path):
+    path = tmp_path / "kit_upset.json"
+    kept = json.loads(report.KIT_FIXTURE.read_text())
+    figures = kept["cells"]["sg13g2_mux2_1"][TYP]
+    del next(item for item in figures["nodes"].values() if item["strikes"])["strikes"][0]["pulls"]
+    report.write_kit(kept["cells"], path)
+    with pytest.raises(UpsetError, match="strikes without a direction"):
         report.load_kit(path)
 
 

@@ -43,7 +43,7 @@ def summary(data):
              f"settling {data['latest_settling_ns']:g} ns after the strike"]
     for net, item in data["nodes"].items():
         least = item["least"]
-        text = report.charge(least).text() if least else ("no drain acts" if item.get("idle") else "not struck")
+        text = report.charge(least).text() if least else ("no drain" if item.get("idle") else "not struck")
         state = f" ({report.state_text(least)})" if least else ""
         lines.append(f"  {item['group']} {net}: {text}{state}")
     for label, pair in data["pairs"].items():

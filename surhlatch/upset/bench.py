@@ -49,6 +49,7 @@ class Strike:
     nets: tuple
     group: str
     entries: list = field(default_factory=list)
+    signs: dict = field(default_factory=dict)
 
 
 def states(subject):
@@ -235,21 +236,49 @@ class Bench:
             self.state.expected, figures, self.corner.vdd) and not self.upset(figures)
         return levels, holds, figures
 
-    def search(self, session, strike, levels):
-        signs = pulls(levels, strike.nets, self.corner.vdd)
+    def search(self, session, strike):
+        missing = [net for net in strike.nets if strike.signs.get(net) not in SIGNS.values()]
+        if missing:
+            raise UpsetError(f"{self.context}, strike on {strike.label}: no strike direction for {missing}")
 
         def upsets(charge):
-            return self.upset(self.run(session, {net: sign * charge for net, sign in signs.items()}))
+            return self.upset(self.run(session, {net: strike.signs[net] * charge for net in strike.nets}))
 
         return log_search(upsets, f"{self.context}, strike on {strike.label}")
 
 
-def pulls(levels, nets, vdd):
-    """Sign of the strike current on each net: a node read at 1 is pulled down, one at 0 up."""
+SIGNS = {"n": -1.0, "p": 1.0}
+
+
+def acting(types, level, vdd):
+    """Type of the drains that a strike on the node stands for, None on a node without drains.
+
+    A struck drain pulls its node towards its own rail even where the node already sits there, so a
+    node with drains of one type is always struck in their direction. Only a node with both types is
+    pulled towards the rail opposite the level read before the strike.
+    """
+    types = set(types)
+    if types - set(SIGNS):
+        raise UpsetError(f"unknown drain types {sorted(types - set(SIGNS))}")
+    if not types:
+        return None
+    if len(types) == 1:
+        return types.pop()
+    return "n" if level > vdd / 2 else "p"
+
+
+def pulls(levels, types, nets, vdd):
+    """Sign of the strike current on each net, positive pulling up."""
     missing = [net for net in nets if net not in levels]
     if missing:
         raise UpsetError(f"no level read before the strike for {missing}")
-    return {net: (-1.0 if levels[net] > vdd / 2 else 1.0) for net in nets}
+    signs = {}
+    for net in nets:
+        drain = acting(types[net], levels[net], vdd)
+        if drain is None:
+            raise UpsetError(f"{net} has no drain to strike")
+        signs[net] = SIGNS[drain]
+    return signs
 
 
 def check_times():
@@ -282,13 +311,10 @@ ROLE_TYPES = {"pn": {"p", "n"}, "p": {"p"}, "n": {"n"}}
 
 
 def acts(role, types, level, vdd):
-    """True where a drain on the node, of a type its role allows, can pull it off its present level.
-
-    A struck NMOS drain only pulls a node down and a PMOS drain only pulls it up.
-    """
+    """True where the drain type that a strike on the node stands for is one its role allows."""
     if role not in ROLE_TYPES:
         raise UpsetError(f"unknown drain role {role!r}")
-    return ("n" if level > vdd / 2 else "p") in ROLE_TYPES[role] & set(types)
+    return acting(types, level, vdd) in ROLE_TYPES[role]
 
 
 def entry_label(entry):
@@ -302,13 +328,13 @@ def paired(kind, state):
 
 
 def strikes(subject, state, levels, vdd, types):
-    """The strikes of one state, and the nets of its groups that no drain of theirs can pull off their level."""
+    """The strikes of one state, and the nets of its groups that carry no drain and so are never struck."""
     found, idle = [], []
     for net, group in subject.struck():
         if group not in state.groups:
             continue
         if acts("pn", types[net], levels[net], vdd):
-            found.append(Strike(label=net, nets=(net,), group=group))
+            found.append(Strike(label=net, nets=(net,), group=group, signs=pulls(levels, types, (net,), vdd)))
         else:
             idle.append(net)
     together = {}
@@ -321,7 +347,8 @@ def strikes(subject, state, levels, vdd, types):
             nets = tuple(sorted((first, second)))
             together.setdefault(nets, []).append(entry_label(entry))
     for nets, labels in together.items():
-        found.append(Strike(label="+".join(nets), nets=nets, group="pair", entries=labels))
+        found.append(Strike(label="+".join(nets), nets=nets, group="pair", entries=labels,
+                            signs=pulls(levels, types, nets, vdd)))
     return found, idle
 
 
@@ -345,12 +372,12 @@ def run_probe(bench, folder):
         return own.probe(session), own.count, own.latest
 
 
-def run_strikes(bench, items, levels, folder):
+def run_strikes(bench, items, folder):
     own = fresh(bench)
     results = []
     with Session(own.deck, folder) as session:
         for item in items:
-            results.append((item, own.search(session, item, levels)))
+            results.append((item, own.search(session, item)))
     return results, own.count, own.latest
 
 

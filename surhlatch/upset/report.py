@@ -11,6 +11,7 @@ KIT_FIXTURE = FIXTURES / "kit_upset.json"
 KIT_COMMAND = "python -m surhlatch.upset --kit"
 KIND_TEXT = {"value": "same-value", "drains": "any-drain"}
 KIT_KEYS = ("netlist_sha256", "nodes", "pairs", "excluded", "runs", "latest_settling_ns", "overshoot_mV")
+DRAIN_TEXT = {"n": "NMOS", "p": "PMOS", "np": "both", "": "none"}
 
 
 def charge(item):
@@ -31,7 +32,7 @@ def spacing(data, net):
 def node_figure(data, net):
     """Least of the node's own critical charge and of every pair holding one of its drains.
 
-    None where neither the node nor any of those pairs was struck because no drain could act.
+    None for a node without drains, which is never struck.
     """
     candidates = []
     own = data["nodes"][net]["least"]
@@ -75,9 +76,8 @@ def compare(hardened, references, corners):
                 if figure is None:
                     rows.append({"corner": corner, "reference": reference, "node": net, "figure": None,
                                  "base": base, "verdict": None})
-                    misses.append(f"miss: {name} {net} at {corner}: no drain of the node acts in any state "
-                                  f"(drain types {data['nodes'][net].get('drain_types') or 'none'}), "
-                                  f"so it has no figure against {reference} {base['charge'].text()} "
+                    misses.append(f"miss: {name} {net} at {corner}: no drain lies on the node, so it is never "
+                                  f"struck and has no figure against {reference} {base['charge'].text()} "
                                   f"({base['source']})")
                     continue
                 verdict = higher(figure["charge"], base["charge"])
@@ -107,6 +107,10 @@ def load_kit(path=KIT_FIXTURE):
             missing = [key for key in KIT_KEYS if key not in figures]
             if missing:
                 raise UpsetError(f"{path}: {name} at {corner} lacks {', '.join(missing)}; rerun {KIT_COMMAND}")
+            struck = [strike for table in ("nodes", "pairs") for item in figures[table].values()
+                      for strike in item.get("strikes", [])]
+            if any("pulls" not in strike for strike in struck):
+                raise UpsetError(f"{path}: {name} at {corner} has strikes without a direction; rerun {KIT_COMMAND}")
     return data["cells"]
 
 
@@ -115,12 +119,22 @@ def write_kit(cells, path=KIT_FIXTURE):
     Path(path).write_text(f'{{"generator": "{KIT_COMMAND}",\n' + body[1:].lstrip("\n") + "\n")
 
 
+def pull_text(item):
+    pulls = item.get("pulls") or {}
+    if len(pulls) == 1:
+        return f"pulled {next(iter(pulls.values()))}"
+    return ", ".join(f"{net} {way}" for net, way in pulls.items())
+
+
 def state_text(item):
     if item["charge"].get("bound") == "above":
         return "every state struck"
     if item.get("stored") is None:
-        return item["state"]
-    return f"stored {item['stored']}, {item['phase']}, D = {item['data']}"
+        text = item["state"]
+    else:
+        text = f"stored {item['stored']}, {item['phase']}, D = {item['data']}"
+    pulls = pull_text(item)
+    return f"{text}, {pulls}" if pulls else text
 
 
 def label_text(label):
@@ -143,7 +157,7 @@ def table(header, rows, widths=None):
 
 def verdict_text(row):
     if row["figure"] is None:
-        return "no drain acts, miss"
+        return "no drain, miss"
     return {True: "higher", False: "miss", None: "undecided, miss"}[row["verdict"]]
 
 
@@ -164,13 +178,15 @@ def cell_section(name, by_corner, level="-"):
         rows = []
         for net, item in data["nodes"].items():
             least = item["least"]
+            drains = DRAIN_TEXT.get(item.get("drain_types", ""), item.get("drain_types"))
             if least is None:
-                text = "no drain acts" if item.get("idle") else "not struck"
-                rows.append([net, item["group"], text, "", ""])
+                text = "no drain" if item.get("idle") else "not struck"
+                rows.append([net, item["group"], drains, text, "", ""])
                 continue
-            rows.append([net, item["group"], charge(least).text(), state_text(least),
+            rows.append([net, item["group"], drains, charge(least).text(), state_text(least),
                          spacing_text(spacing(data, net))])
-        lines += table(["node", "group", "critical charge", "state", "spacing (um)"], rows, [14, 12, 18, 40, 16])
+        lines += table(["node", "group", "drains", "critical charge", "state", "spacing (um)"], rows,
+                       [12, 10, 8, 16, 40, 14])
         if data["pairs"]:
             rows = []
             for label, pair in data["pairs"].items():
@@ -180,12 +196,9 @@ def cell_section(name, by_corner, level="-"):
                              state_text(least) if least else ""])
             lines += [f"Pair strikes at {corner} (charge on each drain):", ""]
             lines += table(["pair", "spacing (um)", "critical charge", "state"], rows, [34, 14, 18, 34])
-        quiet = [[net, item.get("drain_types") or "none", ", ".join(item["idle"])]
-                 for net, item in data["nodes"].items() if item.get("idle")]
+        quiet = [net for net, item in data["nodes"].items() if item.get("idle")]
         if quiet:
-            lines += [f"Nodes left unstruck at {corner} in the states in which no drain on them can pull them "
-                      "off their level:", ""]
-            lines += table(["node", "drain types", "states"], quiet, [14, 12, 74])
+            lines += [f"Nodes never struck at {corner} because no drain lies on them: {', '.join(quiet)}.", ""]
         if data["excluded"]:
             lines += [f"States excluded at {corner} because they do not hold with zero charge: "
                       + ", ".join(data["excluded"]) + ".", ""]
@@ -205,17 +218,18 @@ def document(command, project, kit, corners):
              "of the extracted netlist, at both corners, as the specification (section Upset study) sets out. "
              "Each critical charge is the upper end of a logarithmic bisection that closes to 0.5%, and a bound "
              "is printed where the node does not upset at 1000 fC or already upsets at 0.1 fC. The state column "
-             "names the stored value, the clock phase and the level of D that gave the least charge. Spacing is "
+             "names the stored value, the clock phase, the level of D and the direction of the strike that gave "
+             "the least charge. Spacing is "
              "the least drain distance that the own rule deck measures over the storage pairs that hold the "
              "node's drains.", "",
              f"A run is judged at the first check at which every storage node and the output have stayed "
              f"within {SETTLE_MARGIN:.0%} of VDD of one rail for {SETTLE_HOLD_NS:g} ns. Settling is checked "
              f"every {SETTLE_HOLD_NS:g} ns from {FIRST_CHECK_NS:g} ns after the strike, and a run that has not "
              f"settled {LONGEST_NS:g} ns after the strike stops the study. The runs table gives the latest "
-             "settling time of each cell and corner, counted from the strike. "
-             "A node whose drains are all of one type is struck only in the states in which they can pull it "
-             "off its level (an NMOS drain only a node at 1, a PMOS drain only a node at 0), and pairs holding "
-             "it likewise.", "",
+             "settling time of each cell and corner, counted from the strike.", "",
+             "The drains column gives the types of the drains on each node. A node with drains of one type is "
+             "pulled in their direction in every state (NMOS down, PMOS up), and a node with both types towards "
+             "the rail opposite its level before the strike.", "",
              "The overshoot is the peak of the output above VDD from the start of each clock ramp to the next "
              "clock edge, with the output loaded by the inputs of four rh_inv_x1 and 50 ps input ramps. It is "
              "taken over three clock cycles in which the output rises, holds and falls, and the greater figure "

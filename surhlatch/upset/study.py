@@ -151,8 +151,8 @@ def run(names, corners, jobs=None, build=BUILD, cells=cellfile.CELLS, fixtures=s
             idle.setdefault(key[:2], {}).setdefault(net, []).append(item.state.label)
         for part, chunk in enumerate(bench.chunks(found)):
             where = build / "upset" / corner_name / name / f"strike{index}.{part}"
-            tasks.append(((key, part), lambda item=item, chunk=chunk, levels=levels, where=where:
-                          bench.run_strikes(item, chunk, levels, where)))
+            tasks.append(((key, part), lambda item=item, chunk=chunk, where=where:
+                          bench.run_strikes(item, chunk, where)))
     struck = pool(tasks, jobs)
     for (key, _), (_, spent) in struck.items():
         seconds[key[:2]] = seconds.get(key[:2], 0.0) + spent
@@ -212,6 +212,7 @@ def record(cell, corner, outcome, excluded, distances, overshoot, runs, idle):
         pairs[label] = {"nets": [entry[1], entry[3]], "distance_um": distances.get(label), "strikes": []}
     for state, strike, charge in outcome:
         entry = {"state": state.label, "stored": state.stored, "phase": state.phase, "data": state.data,
+                 "pulls": {net: "up" if strike.signs[net] > 0 else "down" for net in strike.nets},
                  "charge": charge.record(), "trials": charge.trials}
         if strike.group == "pair":
             for label in strike.entries:
