@@ -9,13 +9,17 @@ rh_latp_x1 extracted, critical charge of the storage pair X0 and X2 struck toget
 .param ramp=50p
 .param clock_edge=0.5n
 .param strike=1.5n
-.param window=2n
+* Q is judged 10 ns after the strike, well after a strike near the critical charge has settled at
+* either corner, and must then lie within 10% of the supply of a rail
+.param judge=10n
+.param margin=0.1
 .param rise=5p
 .param fall=50p
 
 .csparam supply={supply}
 .csparam strike={strike}
-.csparam stop={strike+window}
+.csparam stop={strike+judge}
+.csparam band={margin*supply}
 .csparam spread={fall-rise}
 
 vvdd vdd 0 {supply}
@@ -54,6 +58,7 @@ let level_x2 = 0
 let gain = 0
 let charge = 0
 let shape_area = 0
+let decided = 1
 
 * run without charge
 alter gx0 gain = 0
@@ -70,7 +75,7 @@ let sign_x0 = 2 * (x0_before gt supply / 2) - 1
 let sign_x2 = 2 * (x2_before gt supply / 2) - 1
 let stored = q_before gt supply / 2
 let shape_area = area / spread
-let held = (q_after gt supply / 2) eq stored
+let held = ((q_after gt supply / 2) eq stored) * ((q_after lt band) + (q_after gt supply - band))
 set held = "$&held"
 destroy all
 print level_x0
@@ -79,7 +84,7 @@ print stored
 print shape_area
 
 if $held eq 0
-  echo "error: the latch does not hold its value without a strike"
+  echo "error: the latch does not hold its value, or Q is off its rail, without a strike"
 else
 
   * bracket ends, the upper must upset and the lower must not
@@ -92,8 +97,14 @@ else
     tran 1p $&stop 0 1p
     meas tran q_late find v(q) at=$&stop
     let upset = (q_late gt supply / 2) ne stored
+    let loose = (q_late gt band) * (q_late lt supply - band)
     set upset = "$&upset"
+    set loose = "$&loose"
     destroy all
+    if $loose
+      let decided = 0
+      echo "error: Q is not within 10% of a rail at the judging time after $&charge fC"
+    end
     if $end eq high
       if $upset eq 0
         set bracketed = 0
@@ -107,9 +118,9 @@ else
     end
   end
 
-  * logarithmic bisection
+  * logarithmic bisection, stopped by a run whose Q has not settled
   if $bracketed
-    while steps lt steps_max and high - low gt width * high
+    while steps lt steps_max and high - low gt width * high and decided
       let steps = steps + 1
       let charge = sqrt(low * high)
       let gain = charge * 1e-15 / spread
@@ -118,23 +129,34 @@ else
       tran 1p $&stop 0 1p
       meas tran q_late find v(q) at=$&stop
       let upset = (q_late gt supply / 2) ne stored
+      let loose = (q_late gt band) * (q_late lt supply - band)
       set upset = "$&upset"
+      set loose = "$&loose"
       destroy all
-      if $upset
-        let high = charge
+      if $loose
+        let decided = 0
+        echo "error: Q is not within 10% of a rail at the judging time after $&charge fC"
       else
-        let low = charge
+        if $upset
+          let high = charge
+        else
+          let low = charge
+        end
       end
     end
 
-    if high - low gt width * high
-      echo "error: the interval is still wider than 0.5% after $&steps steps"
+    if decided eq 0
+      echo "error: an undecided run, no figure"
     else
-      let pair_x0_x2_fc = high
-      let pair_x0_x2_pass_fc = low
-      print steps
-      print pair_x0_x2_fc
-      print pair_x0_x2_pass_fc
+      if high - low gt width * high
+        echo "error: the interval is still wider than 0.5% after $&steps steps"
+      else
+        let pair_x0_x2_fc = high
+        let pair_x0_x2_pass_fc = low
+        print steps
+        print pair_x0_x2_fc
+        print pair_x0_x2_pass_fc
+      end
     end
   end
 end

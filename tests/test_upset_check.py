@@ -7,6 +7,7 @@ benches/upset_check.sp simulates exactly that state.
 
 import hashlib
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -28,6 +29,7 @@ PROBES = ("level_x0", "level_x2", "stored", "shape_area")
 
 RELATIVE = 0.02
 INTERVAL = 0.005
+JUDGE = re.compile(r"^\.param\s+judge\s*=\s*(\S+?)n\s*$", re.MULTILINE)
 
 def read_study(path, netlist):
     if not path.is_file():
@@ -163,3 +165,50 @@ def test_study_reader_rejects_missing_and_foreign_files(tmp_path):
     path.write_text(json.dumps(dict(study, pairs={})))
     with pytest.raises(pytest.fail.Exception, match="no pair strike"):
         read_study(path, netlist)
+
+
+
+def judging_ns(text):
+    found = JUDGE.findall(text)
+    if len(found) != 1:
+        pytest.fail(f"expected one .param judge in ns in the deck, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        pytest.fail(f".param judge = {found[0]}n is not a number")
+
+
+def test_bench_judges_q_after_the_study_has_settled():
+    if not STUDY.is_file():
+        pytest.fail(f"{STUDY} is missing, run `make upset` from {ROOT}")
+    latest = json.loads(STUDY.read_text()).get("latest_settling_ns")
+    if not isinstance(latest, (int, float)) or latest <= 0:
+        pytest.fail(f"{STUDY} holds no latest settling time")
+    assert judging_ns(DECK.read_text()) > latest
+
+
+def test_judging_time_reader_rejects_missing_and_garbled_lines():
+    assert judging_ns(".param strike=1.5n\n.param judge=10n\n") == 10.0
+    with pytest.raises(pytest.fail.Exception, match="found 0"):
+        judging_ns(".param strike=1.5n\n")
+    with pytest.raises(pytest.fail.Exception, match="found 2"):
+        judging_ns(".param judge=10n\n.param judge=2n\n")
+    with pytest.raises(pytest.fail.Exception, match="not a number"):
+        judging_ns(".param judge=1.0.0n\n")
+
+
+def test_bench_gives_no_figure_where_q_has_not_settled(tmp_path):
+    text = DECK.read_text()
+    lines = text.splitlines()
+    body = "\n".join(lines[1:])
+    for old, new in ((".include ../build/extracted/rh_latp_x1.spice", f".include {NETLIST}"),
+                     ("cload q 0 4f", "cload q 0 400f"), (".param judge=10n", ".param judge=1n")):
+        assert body.count(old) == 1, old
+        body = body.replace(old, new)
+    deck = tmp_path / "upset_check_bug.sp"
+    deck.write_text("deliberate test bug: Q loaded with 400 fF and judged 1 ns after the strike, inside its fall\n"
+                    + body + "\n")
+    with pytest.raises(pytest.fail.Exception, match="pair_x0_x2_fc in the ngspice output, found 0"):
+        run_deck(deck, NETLIST, tmp_path, FIGURES + PROBES)
+    log = (tmp_path / "ngspice.log").read_text()
+    assert "error: Q is not within 10% of a rail at the judging time after 1000 fC" in log
