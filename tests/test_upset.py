@@ -360,6 +360,23 @@ def test_one_real_pair_strike_on_the_latch(tmp_path):
     assert bench_pair.key() <= single.key()
 
 
+def test_clock_gate_pair_with_its_nmos_stack_node_upsets_in_the_drains_direction(tmp_path):
+    cell = subjects.project("rh_icg_x1")
+    path = study.netlist_path(study.BUILD, cell.name)
+    ports, spelled = subjects.netlist_nets(path, cell)
+    types = subjects.drain_types(path, cell, spelled)
+    netlist = Netlist(path=path.resolve(), cell=cell.name, ports=ports, devices=0, digest="")
+    state = next(item for item in bench.states(cell) if item.label == "stored 1 opaque E=1")
+    item = bench.Bench(cell, netlist, ports, spelled, corner(TYP), state, "test")
+    with Session(item.deck, tmp_path) as session:
+        levels, holds, _ = item.probe(session)
+        assert holds and levels["cn"] < 0.1 and levels["cp"] > VDD - 0.1 and levels["gn_a"] < 0.1
+        found, idle = bench.strikes(cell, state, levels, VDD, types)
+        pair = next(strike for strike in found if strike.label == "cn+gn_a")
+        assert not idle and pair.signs == {"cn": -1.0, "gn_a": 1.0}
+        assert item.upset(item.run(session, {net: sign * HIGHEST_FC for net, sign in pair.signs.items()}))
+
+
 @pytest.mark.parametrize("kept, fresh, agree", [({"fC": 10.0}, {"fC": 10.04}, True),
                                                  ({"fC": 10.0}, {"fC": 10.06}, False),
                                                  ({"fC": 10.06}, {"fC": 10.0}, False),

@@ -219,14 +219,13 @@ def document(command, project, kit, corners):
              "Each critical charge is the upper end of a logarithmic bisection that closes to 0.5%, and a bound "
              "is printed where the node does not upset at 1000 fC or already upsets at 0.1 fC. The state column "
              "names the stored value, the clock phase, the level of D and the direction of the strike that gave "
-             "the least charge. Spacing is "
-             "the least drain distance that the own rule deck measures over the storage pairs that hold the "
-             "node's drains.", "",
+             "the least charge. Spacing is the least drain distance that the own rule deck measures over the "
+             "storage pairs that hold the node's drains.", "",
              f"A run is judged at the first check at which every storage node and the output have stayed "
-             f"within {SETTLE_MARGIN:.0%} of VDD of one rail for {SETTLE_HOLD_NS:g} ns. Settling is checked "
-             f"every {SETTLE_HOLD_NS:g} ns from {FIRST_CHECK_NS:g} ns after the strike, and a run that has not "
-             f"settled {LONGEST_NS:g} ns after the strike stops the study. The runs table gives the latest "
-             "settling time of each cell and corner, counted from the strike.", "",
+             f"within {SETTLE_MARGIN:.0%} of VDD of one rail, or beyond that rail, for {SETTLE_HOLD_NS:g} ns. "
+             f"Settling is checked every {SETTLE_HOLD_NS:g} ns from {FIRST_CHECK_NS:g} ns after the strike, and "
+             f"a run that has not settled {LONGEST_NS:g} ns after the strike stops the study. The runs table "
+             "gives the latest settling time of each cell and corner, counted from the strike.", "",
              "The drains column gives the types of the drains on each node. A node with drains of one type is "
              "pulled in their direction in every state (NMOS down, PMOS up), and a node with both types towards "
              "the rail opposite its level before the strike.", "",
