@@ -3,7 +3,7 @@ Design review
 
 The plan of surhlatch was checked against the requirements before design work started. Each finding was worked as a concrete case that fails, and the plan was changed where the case held. A finding is closed by the test or run named in its row. Where that test arrives with a later part, the row names the part.
 
-The library today contains the row template (template/rules.toml and surhlatch/template.py), the cells rh_inv_x1 (drawn by lclayout) and rh_tap (drawn by klayout.db) with the guard rings and side walls that a klayout.db post-pass adds, their LEF, Liberty at both corners from the project's own characteriser, Verilog with specify blocks, and a routed block of eight rh_inv_x1 in two rows. `signoff run` passes every check on these two cells and the block. No latch, pulse generator, own rule deck or upset study exists yet.
+The library today contains the row template (template/rules.toml and surhlatch/template.py) and ten cells. rh_inv_x1 and rh_buf_x4 are drawn by lclayout with a klayout.db post-pass, and rh_latp_x1, rh_icg_x1, rh_ckmux2_x1, rh_tiehi, rh_tielo, rh_tap, rh_fill_x1 and rh_fill_x2 by klayout.db. rh_latp_x1 is a static positive latch with DICE storage, and rh_icg_x1 a clock gate whose latch is transparent while CLK is low. Each cell has its LEF, Liberty at both corners from the project's own characteriser, a Verilog model with specify blocks and a datasheet. The own rule deck runs on every cell, every abutted pair and the routed block, which holds every row cell. The upset study covers rh_latp_x1, rh_icg_x1 and rh_ckmux2_x1 against sg13g2_dlhq_1, sg13g2_lgcp_1 and sg13g2_mux2_1. The cells not built yet are named on the pending list.
 
 Findings on the plan
 --------------------
@@ -276,13 +276,13 @@ The output stage of rh_icg_x1 (two NANDs of CLK with X0 and with X2, joined at G
    * - G1
      - With one NAND output disturbed, GCLK is held by the keeper alone, so a second strike on a C-element stack node (cn, cp) or on the keeper node (gk) moves it. gn_a with cn, cp or gk, and gn_b with gk, upset at 27 to 51 fC at tt and 18 to 44 fC at ss, below the listed pair gn_a with gn_b (36.5 fC at tt). The cell file lists none of them.
      - high
-     - None yet. The pair kinds of the cell file describe DICE drains (a same-value pair pairs PMOS with PMOS and NMOS with NMOS, an adjacent pair a PMOS with an NMOS drain), and cn and cp carry drains of one type only, so these pairs need a pair kind of their own in the cell file, the own deck and the study.
-     - Open, on the pending list (review:icg:G1).
+     - The cell file lists gn_a with cn, cp and gk, and gn_b with gk, as any-drain pairs, which RH.pair measures (6.8 um and more). The study strikes a node whose drains are all of one type in their direction in every state (row U4 below). gn_a with cn upsets at 24.25 fC at tt and 17.31 fC at ss, gn_a with cp at 26.78 fC at tt, all above sg13g2_lgcp_1 (8.66 and 6.916 fC).
+     - ``make upset`` (doc/upset.rst, rows gn_a, gn_b, cn, cp and gk of rh_icg_x1) and tests/test_upset.py (the pair of gn_a with cn of the built cell upsets in the drains' direction).
    * - G2
      - With CLK high a strike on a NAND stack node (gm_a) pulls its NAND output like a strike on the output itself. gm_a with gn_b or gm_b upsets at 52.3 fC at tt, as the listed pair gn_a with gn_b does in that state. The cell file calls gm_a and gm_b unstruck.
      - medium
-     - None yet, for the reason of G1: gm_a and gm_b carry NMOS drains only.
-     - Open, on the pending list (review:icg:G2).
+     - gm_a and gm_b are struck downwards in every state and paired with gn_b, with each other and with gn_a. Alone they hold at 1000 fC, and their pairs upset at 49.8 fC at tt.
+     - ``make upset`` (doc/upset.rst, rows gm_a and gm_b of rh_icg_x1).
    * - G3
      - GCLK carries the C-element's drains and upsets at 45 to 47 fC at tt and 32 to 33 fC at ss, while the specification claimed that no single strike moves the output.
      - medium
@@ -291,8 +291,8 @@ The output stage of rh_icg_x1 (two NANDs of CLK with X0 and with X2, joined at G
    * - G4
      - A strike on cp with GCLK low lifts cp above VDD, turns its PMOS on and raises GCLK to 0.62 V (115 fC at tt). A strike on cn with GCLK high upsets at 221 fC at tt. The cell file's reasons for not striking them do not hold, though both charges lie above GCLK's own.
      - low
-     - None yet, as in G1.
-     - Open, on the pending list (review:icg:G1).
+     - cn and cp are struck alone in their drains' direction. cn upsets at 113.4 fC and cp at 89.37 fC at tt, above the figure of GCLK.
+     - ``make upset`` (doc/upset.rst, rows cn and cp of rh_icg_x1).
    * - G5
      - Powered up with CLK high and E low, the storage comes up holding 1, so GCLK starts high and falls at the first CLK fall. sg13g2_lgcp_1 starts with GCLK low.
      - low
@@ -300,3 +300,58 @@ The output stage of rh_icg_x1 (two NANDs of CLK with X0 and with X2, joined at G
      - doc/library.rst.
 
 The reviewer found no fault in these cases: gating with E changing while CLK is high or low at tt, ss and ff (GCLK of a closed gate peaked at 3.4 mV); the setup boundary stepped in 0.5 ps (no runt, X0 always equal to X2); single strikes of 1000 fC on X0 to X3, gn_a, gn_b, gm_a, gm_b, gk, the write clocks, eb, wn_a and wp_a in six states at tt (and on the key nodes at ss); the keeper holding GCLK for 2 us at 125 C within 1.9 mV; and start-up with CLK low. The gate is slower than sg13g2_lgcp_1 (141 / 127 ps against 125 / 106 ps at tt) but distorts the duty cycle less.
+
+Repairs after a trial as a new user
+-----------------------------------
+
+The library was built as a new user would build it: a clean clone, an empty HOME, the distribution's Python 3.13 first on PATH and two cores. That run ended SIGNOFF FAIL, and independent benches and a larger routed block found the further cases below. Each was repaired, and the row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Under Python 3.13, lclayout routed rh_buf_x4 differently from the committed views, so the rebuilt check failed (cell_rise at the first point 0.0678 against 0.0657 ns) and so did the LEF check. lclayout keys its transistors and routing nodes by tuples that hold None, and before Python 3.12 ``hash(None)`` is the address of None, so its sets iterated in an order that changed with the interpreter and, without ``setarch -R``, from run to run.
+     - high
+     - lclayout runs through ``python -m surhlatch.lclayout_run``, which replaces every ``set()`` of its modules by an insertion-ordered set. Address randomisation is no longer switched off. ``constraints.txt`` pins every package version, and ``.ci/run`` and the README install with it. The README states Python 3.11 to 3.13.
+     - tests/test_lclayout_run.py draws rh_buf_x4 three times in fresh processes and compares the geometry (it failed with the ordered sets removed), and derives the LEF of a second rh_buf_x4 with its input inverter moved to the right end, which ``signoff run --only lef`` passes. rh_buf_x4 built under Python 3.11 and 3.13 gave the same LEF.
+   * - U2
+     - At slow_1p08V_125C, a charge just above the threshold of the adjacent pair X3:p with X0:n of rh_latp_x1 left Q crossing VDD/2 more than 2 ns after the strike. Judged at a fixed 2 ns, the pair read 6.671 fC, while the settled run gives 6.465 fC.
+     - medium
+     - A run is judged once every storage node and the output have stayed within 10% of VDD of one rail for 0.5 ns, checked every 0.5 ns from 1 ns after the strike. A run that has not settled 20 ns after the strike is undecided and stops the study.
+     - The settling tests of tests/test_upset.py (1 mV inside and outside the margin at both rails, and a simulated run). ``make upset`` (the latest run settled 5.5 ns after the strike).
+   * - U3
+     - The overshoot of rh_latp_x1 read 23.1 mV, a sample on Q's rising flank at the end of a 200 ps window. Moving the window by 25 ps moved it by about 16 mV. The peak is 50.1 mV.
+     - medium
+     - The overshoot is the peak of the output above VDD from the start of each clock ramp to the next clock edge.
+     - tests/test_overshoot_check.py runs benches/rh_latp_x1_overshoot_check.sp, whose own .meas gave 50.057 mV against the study's 50.06 mV (limit 2 mV).
+   * - U4
+     - The study pulled cn and cp of rh_icg_x1 towards the rail their drains cannot reach. gn_a with cn or cp read above 1000 fC, where a strike in the drains' own direction upsets at 24.3 and 26.8 fC at tt. A first repair struck such a node only while it held the level its drains pull away from, and cn (always near 0) and cp (always near VDD) were then never struck, although a strike drives each beyond its rail and opens the device above it.
+     - high
+     - The drain types are read from the extracted netlist. A node with drains of one type is pulled in their direction in every state, alone and in pairs, and a node with drains of both types is pulled towards the rail opposite its level. A node without drains is never struck and has no figure. A node beyond its rail counts as settled.
+     - tests/test_upset.py (single-type nodes at either level and beyond the rail, pairs with a both-type node, the built rh_icg_x1 with gn_a and cn). ``make upset``: gn_a with cn 24.25 fC at tt and 17.31 fC at ss, and review row G1.
+   * - U5
+     - Two reported figures had no second measurement: the glitch peak of the clock switch bench, printed beside the deck's own .meas but compared by nothing, and the least storage-pair distance of RH.pair. The clock switch deck also lacked ``quit``, so ngspice ran it twice per corner.
+     - medium
+     - The deck quits after its one run. A test compares the two glitch peaks of one run, and a second tracing of the built GDS measures every storage pair of rh_latp_x1 without the deck's code.
+     - tests/test_clock_switch_check.py (1.13986% against 1.13984% at typ_1p20V_25C, limit 1% or 1 mV). tests/test_pair_distance_check.py (both 2.500 um on X0:p with ck_b:pn, and the 28 pair figures within 0.0001 um).
+   * - U6
+     - In a routed block of 452 instances, Q of rh_latp_x1 was the only pin whose access point lay off the Metal2 column grid, because the cell's own Metal2 closed both columns over it. Ten more pins of the library reached only one column. A first repair gave Q two columns that a via could reach but no wire could leave, and a 62-cell stress block then routed with 15 first-iteration violations against 4.
+     - medium
+     - A pin-access check counts a column only where a Via1 lands within the kit's spacings and a Metal2 wire can leave along the column to the cell edge. Every signal pin needs two such columns. The qn wiring of rh_latp_x1 was reworked and Q now reaches x = 8.88 and 9.36 um with exits downwards. A post-pass widens pins that reach only one column, and E and GCLK of rh_icg_x1 and A0 of rh_ckmux2_x1 were redrawn.
+     - ``python -m surhlatch.access`` in ``make cells``, tests/test_access.py and tests/test_flags.py. The stress block table in the library description, section Pin access.
+   * - U7
+     - The block flow sized its rows to the cells plus three spare sites, so a structural netlist of 224 row cells stopped in pack_rows (FLW-0002).
+     - medium
+     - ``BLOCK_UTILISATION`` (percent, above 0 and below 100) sizes the rows. The default keeps the test block as it was. Garbled or impossible settings stop the flow with a message.
+     - tests/test_block.py places a generated netlist of 224 row cells at 70% (69.78% reached) and checks every placement, and its failing cases. The same netlist routed at 70% with 0 violations and passed ``signoff run --only routed`` once, outside CI.
+   * - U8
+     - The characteriser and the upset study started ``os.cpu_count()`` workers, so a run held to two cores started eight. The datasheet of rh_latp_x1 called it a logic cell with the function Q = IQ. The CI budget was scaled from an eight-core run.
+     - low
+     - Workers follow the CPU affinity. Datasheets name latches and clock gates with their enable level and the behaviour of the output in each phase, read from the cell file and the Liberty latch and clock gate groups. The budget is a measured two-core run.
+     - tests/test_cores.py, tests/test_datasheet.py, and the run named in the CI time budget.

@@ -8,7 +8,7 @@ module rh_buf_x4 (Y, A);
   assign Y = A;
 
   specify
-    (A => Y) = (0.2399, 0.2373);
+    (A => Y) = (0.2367, 0.2337);
   endspecify
 endmodule
 `endcelldefine

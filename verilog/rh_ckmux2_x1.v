@@ -10,9 +10,9 @@ module rh_ckmux2_x1 (Y, A0, A1, S);
   assign Y = (S&A1)|(~S&A0);
 
   specify
-    (A0 => Y) = (0.3335, 0.3407);
-    (A1 => Y) = (0.3345, 0.3379);
-    (S => Y) = (0.3781, 0.3950);
+    (A0 => Y) = (0.3336, 0.3408);
+    (A1 => Y) = (0.3346, 0.3380);
+    (S => Y) = (0.3783, 0.3951);
   endspecify
 endmodule
 `endcelldefine

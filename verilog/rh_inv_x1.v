@@ -8,7 +8,7 @@ module rh_inv_x1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.3332, 0.3022);
+    (A => Y) = (0.3334, 0.3023);
   endspecify
 endmodule
 `endcelldefine

@@ -15,10 +15,10 @@ module rh_latp_x1 (Q, D, CLK);
 
   specify
     $width(posedge CLK, 0.7488);
-    $setup(D, negedge CLK, 0.6138);
+    $setup(D, negedge CLK, 0.6148);
     $hold(negedge CLK, D, 0.1210);
-    (D => Q) = (0.6232, 0.6233);
-    (posedge CLK => (Q +: 1'b1)) = (0.6035, 0.6047);
+    (D => Q) = (0.6236, 0.6238);
+    (posedge CLK => (Q +: 1'b1)) = (0.6033, 0.6043);
   endspecify
 endmodule
 `endcelldefine
