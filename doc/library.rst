@@ -344,7 +344,11 @@ With BLOCK_UTILISATION empty the rows hold the cells' sites in equal shares plus
    * - FLW-0007
      - the widest instance is wider than a row at the given utilisation
    * - FLW-0009
-     - detailed placement found no legal place for every instance (the test block in two rows at 99.9%, which gives 98.70%)
+     - detailed placement found no legal place for every instance
+   * - FLW-0010
+     - global placement failed, as it can in a dense core of a few wide instances
+
+Three rh_icg_x1 and six rh_inv_x1 in two rows at 93.5% (rows of 87 sites, 93.10%) stop the flow with FLW-0009 or FLW-0010, because a row holds only one rh_icg_x1. Whether the global or the detailed placement gives up first is not fixed, so the test accepts either.
    * - FLW-0002
      - without BLOCK_UTILISATION, the packed rows cannot hold every instance
 

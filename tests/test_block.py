@@ -379,10 +379,15 @@ def test_widest_cell_longer_than_a_row_fails(tmp_path, masters):
     assert not (tmp_path / "2_floorplan.def").exists()
 
 
+# Three rh_icg_x1 (44 sites each) and six rh_inv_x1 fill 162 of the 174 sites of two rows of 87,
+# but a row holds only one rh_icg_x1, so no placement exists. Either placement step may give up.
 def test_cells_that_do_not_fit_the_rows_fail(tmp_path):
-    code, output = run_flow("block-place", tmp_path, block_rows=2, block_utilisation=99.9)
+    netlist = small_netlist(tmp_path / "small.v", ["rh_icg_x1"] * 3 + ["rh_inv_x1"] * 6)
+    code, output = run_flow("block-place", tmp_path, block_netlist=netlist, block_top="small",
+                            block_rows=2, block_utilisation=93.5)
     assert code != 0
-    assert "detailed placement found no legal place for every cell in 2 rows of 77 sites" in output
+    assert re.search(r"FLW-00(09|10)\] (detailed|global) placement (found no legal place for every cell|failed) "
+                     r"in 2 rows of 87 sites \(utilisation 93\.10%\)", output), output
     assert not (tmp_path / "3_place.def").exists()
 
 

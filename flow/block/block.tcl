@@ -108,9 +108,16 @@ if {$stop eq "floorplan"} {
 
 # placement
 set_routing_layers -signal Metal2-Metal4
-global_placement -skip_io -density 1.0
+# a dense core of a few wide cells can make RePlAce diverge, which is restated as a floorplan error
+if {[catch {global_placement -skip_io -density 1.0}]} {
+  utl::error FLW 10 "global placement failed in $rows rows of $row_sites sites (utilisation $filled%),\
+    so BLOCK_UTILISATION must be lower or BLOCK_ROWS changed"
+}
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 1.0
+if {[catch {global_placement -density 1.0}]} {
+  utl::error FLW 10 "global placement failed in $rows rows of $row_sites sites (utilisation $filled%),\
+    so BLOCK_UTILISATION must be lower or BLOCK_ROWS changed"
+}
 
 # Without a utilisation the core is full, where detailed_placement's diamond search strands cells,
 # so the rows are filled in the global placement's order first and detailed placement only checks
