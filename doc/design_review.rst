@@ -355,3 +355,8 @@ The library was built as a new user would build it: a clean clone, an empty HOME
      - low
      - Workers follow the CPU affinity. Datasheets name latches and clock gates with their enable level and the behaviour of the output in each phase, read from the cell file and the Liberty latch and clock gate groups. The budget is a measured two-core run.
      - tests/test_cores.py, tests/test_datasheet.py, and the run named in the CI time budget.
+   * - U9
+     - The Liberty's setup and hold of rh_latp_x1 and rh_icg_x1 were the capture boundary.
+     - high
+     - Searched with 10% push-out and 10% of VDD excursion, as the library description defines.
+     - Spec rows latp_* and icg_* (``python3 -m surhlatch.setuphold``).

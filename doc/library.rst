@@ -119,6 +119,18 @@ The figures below are taken at the middle of the tables (input slew 0.3294 ns, l
 
 rh_inv_x1 is about 9% faster than sg13g2_inv_1 with the same device sizes, and its input capacitance and switching energy are about 30% higher. Both follow from the lclayout drawing, whose single contact per source and drain and longer gate straps differ from the kit's cell. The energy of each edge is the supply energy less the leakage and less the load's C VDD\ :sup:`2` on the rising edge. On this definition the falling edge of rh_inv_x1 is slightly negative at fast input slews, because the charge that the gate overlap returns to VDD exceeds what the supply delivers. Only the sum of the two edges compares with the kit's figures.
 
+Setup and hold
+--------------
+
+``make characterise`` searches the setup and hold of rh_latp_x1 (D to the falling edge of CLK) and of rh_icg_x1 (E to the rising edge of CLK) to 1 ps at each point of a 2 by 2 grid of data and clock slews (0.0186 and 2.5074 ns, as linear ramps of which 20% to 80% spans the slew), with 1 fF on the output. Each trial is set against early data at the same slews, whose ramp ends 1 ns before the clock ramp starts (for a setup) or starts 1 ns after it ends (for a hold).
+
+* Setup is the latest data edge at which the output takes its new value no more than 10% later than with early data. It passes half swing for the last time no more than 10% later, timed from the data edge in rh_latp_x1 (D to Q) and from the clock edge in rh_icg_x1 (CLK to GCLK), and stays within 10% of VDD of its new rail from 10% later than early data brings it there. Where the new value is GCLK low, GCLK may not leave VSS by more than 10% of VDD.
+* Hold is the earliest data change at which the output keeps its old value: it does not leave its rail by more than 10% of VDD, or, where the old value is a GCLK pulse, the pulse comes as a setup's new value must.
+
+In every trial the storage nodes X0 to X3 must also end the run, at least 3 ns after both ramps end, within 10% of VDD of a rail, so that a state still resolving is not taken for a kept one. An output that keeps its level (the hold of rh_latp_x1, the hold of E rising and the setup of E falling in rh_icg_x1) does so up to the point where the storage flips. In the bench's runs of the hold of D rising in rh_latp_x1 at typ_1p20V_25C and of the setup of E falling in rh_icg_x1 at slow_1p08V_125C, repeated with the data edge moved in 1 ps steps, that point moved by less than 1 ps between simulator time steps of 1, 3.1 and 7.75 ps. These figures therefore stand 2 ps beyond the least value that the search found to keep the level.
+
+Data may therefore not change between the setup before the clock edge and the hold after it. The spec rows latp_setup_push_out to icg_hold_kept of ``signoff run`` (bench ``python3 -m surhlatch.setuphold``) place the data edge at the committed Liberty's figures at every grid point and both corners, with 1 fF and with 64.8 fF on the output, and hold each run to these limits. The kit's Liberty does not say how its setup and hold were found.
+
 rh_latp_x1 against sg13g2_dlhq_1
 --------------------------------
 
@@ -148,14 +160,14 @@ The delays and energies are taken at the middle of the tables (input slew 0.3294
      - 935.7 / 948.5
      - 672.8 / 601.0
    * - setup, D rising / falling (ps)
-     - 143 / 101
+     - 172 / 138
      - 102.7 / 46.5
-     - 240 / 168
+     - 286 / 236
      - 158.9 / 75.8
    * - hold, D rising / falling (ps)
-     - -142 / -100
+     - -140 / -98
      - -95.4 / -36.7
-     - -239 / -167
+     - -237 / -164
      - -146.7 / -61.1
    * - minimum CLK high pulse (ps)
      - 129
@@ -173,7 +185,7 @@ The delays and energies are taken at the middle of the tables (input slew 0.3294
      - 14.31
      - 2.13
 
-rh_latp_x1 takes three times the area of sg13g2_dlhq_1 and is about 45% slower. Its write path drives two storage nodes through wide stacks against the DICE, and CLK feeds two clock drivers, so its clock energy and capacitance are several times the kit's. These are the price of the separated storage pairs and the split write path.
+rh_latp_x1 takes three times the area of sg13g2_dlhq_1 and is about 45% slower. Its write path drives two storage nodes through wide stacks against the DICE, and CLK feeds two clock drivers, so its clock energy and capacitance are several times the kit's. These are the price of the separated storage pairs and the split write path. At typ the window in which D may not change is 32 ps wide for D rising and 40 ps for D falling, against 7.3 and 9.8 ps for sg13g2_dlhq_1.
 
 Its design bench (``benches/rh_latp_x1_design.sp``, run on the schematic at tt and ss) gave the same verdicts at both corners. With the latch opaque, a 100 fC strike on any one of X0 to X3 or on any one internal clock node left the stored value, for both stored values. The same charge on both nodes of X0 and X2, or of X1 and X3, flipped the cell, and so did each adjacent pair of the specification in the stored value where its two drains can act. A strike on one clock node opened one half of the write path only, and the DICE restored the node it had moved. Before each strike every node was read from the simulation and lay within 0.3 mV of its rail.
 
@@ -247,14 +259,14 @@ The delays are taken at the middle of the tables (input slew 0.3294 ns, load 0.0
      - 570.4 / 545.3
      - 514.2 / 465.8
    * - setup of E, rising / falling (ps)
-     - 151 / 199
+     - 236 / 202
      - 152.8 / 118.0
-     - 254 / 330
+     - 385 / 333
      - 220.9 / 172.1
    * - hold of E, rising / falling (ps)
-     - -150 / -198
+     - -146 / -86
      - -104.2 / -73.9
-     - -252 / -329
+     - -243 / -134
      - -153.9 / -106.2
    * - minimum CLK pulse, high / low (ps)
      - 147 / 169
@@ -282,7 +294,7 @@ The delays are taken at the middle of the tables (input slew 0.3294 ns, load 0.0
      - 25.5
      - 6.92 (net1)
 
-rh_icg_x1 takes 4.6 times the area of sg13g2_lgcp_1 and about 15% more delay, and its clock energy and CLK capacitance are several times the kit's. Every listed node beats the weakest node of the kit cell at both corners.
+rh_icg_x1 takes 4.6 times the area of sg13g2_lgcp_1 and about 15% more delay, and its clock energy and CLK capacitance are several times the kit's. At typ the window in which E may not change is 90 ps wide for E rising and 116 ps for E falling, against 48.6 and 44.1 ps for sg13g2_lgcp_1. Every listed node beats the weakest node of the kit cell at both corners.
 
 Clock switching
 ---------------

@@ -337,6 +337,163 @@ def test_capture_is_judged_within_a_tenth_of_vdd():
     assert not latch.passes({"low": 0.0, "high": 0.121}, 0, 1.2)
 
 
+# setup and hold
+
+def shape(before, after, edge=1.0, stop=4.0):
+    return latch.Layout(enable=[], data=[], stop=stop, judge=3.0, initial=before, target=after, step=0.01,
+                        edge=edge, before=before, after=after)
+
+
+def rising(middle, reached, dip=None, start=0.0, stop=4.0):
+    trace = [(start, 0.0), (middle, 0.6), (reached, 1.08), (reached + 0.1, 1.2)]
+    if dip is not None:
+        trace += [(reached + 0.5, dip), (reached + 0.6, 1.2)]
+    return trace + [(stop, 1.2)]
+
+
+def test_crossing_is_interpolated_and_starts_where_told():
+    trace = [(0.0, 0.0), (1.0, 1.0), (2.0, 0.0), (3.0, 1.0)]
+    assert latch.crossing(trace, 0.25, True, 0.0) == pytest.approx(0.25)
+    assert latch.crossing(trace, 0.25, False, 1.0) == pytest.approx(1.75)
+    assert latch.crossing(trace, 0.25, True, 1.5) == pytest.approx(2.25)
+    assert latch.crossing(trace, 2.0, True, 0.0) is None
+
+
+@pytest.mark.parametrize("delay, passed", [(0.2199, True), (0.2201, False)])
+def test_output_that_changes_may_come_a_tenth_late(delay, passed):
+    found = latch.judge(rising(1.0 + delay, 1.3), 1.2, shape(0, 1), 0.0, limit=latch.Late(1.1 * 0.2, 0.5))
+    assert found[0] is passed
+    assert found[1]["delay_ns"] == pytest.approx(delay)
+    assert found[1]["reach_ns"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("dip, passed", [(1.081, True), (1.079, False)])
+def test_output_that_changes_must_stay_near_its_new_rail(dip, passed):
+    assert latch.judge(rising(1.1, 1.3, dip=dip), 1.2, shape(0, 1), 0.0, limit=latch.Late(0.5, 0.35))[0] is passed
+
+
+@pytest.mark.parametrize("reach, passed", [(0.285, False), (0.295, True)])
+def test_output_that_changes_must_be_near_its_rail_a_tenth_after_early_data(reach, passed):
+    # within a tenth of VDD from 1.3 ns, 0.3 ns after the edge; the sample at 1.29 ns is 0.13 V off
+    trace = [(0.0, 0.0), (1.1, 0.6), (1.29, 1.07), (1.3, 1.08), (1.4, 1.2), (4.0, 1.2)]
+    assert latch.judge(trace, 1.2, shape(0, 1), 0.0, limit=latch.Late(0.5, reach))[0] is passed
+
+
+def test_early_data_is_held_from_where_the_output_first_comes_near():
+    trace = [(0.0, 0.0), (1.1, 0.6), (1.29, 1.07), (1.3, 1.08), (1.4, 1.2), (4.0, 1.2)]
+    passed, found = latch.judge(trace, 1.2, shape(0, 1), 0.0)
+    assert passed and found["excursion_v"] == pytest.approx(0.12)
+
+
+def test_output_is_timed_at_its_last_pass_through_half_swing():
+    trace = [(0.0, 0.0), (1.1, 0.7), (1.2, 0.5), (1.3, 0.7), (1.4, 1.2), (4.0, 1.2)]
+    passed, found = latch.judge(trace, 1.2, shape(0, 1), 0.0, limit=latch.Late(0.5, 0.5))
+    assert passed and found["delay_ns"] == pytest.approx(1.25 - 1.0)
+
+
+def test_output_that_never_reaches_its_rail_fails():
+    trace = [(0.0, 0.0), (1.1, 0.6), (1.3, 1.0), (4.0, 1.0)]
+    assert latch.judge(trace, 1.2, shape(0, 1), 0.0, limit=latch.Late(0.5, 0.5)) == (False, {"delay_ns": None})
+    assert latch.judge([(0.0, 0.0), (4.0, 0.0)], 1.2, shape(0, 1), 0.0)[0] is False
+
+
+def test_output_that_ends_off_its_rail_fails():
+    trace = [(0.0, 0.0), (1.1, 0.6), (1.3, 1.2), (3.0, 1.2), (3.5, 0.9), (4.0, 0.9)]
+    assert latch.judge(trace, 1.2, shape(0, 1), 0.0) == (False, {"delay_ns": None})
+
+
+def test_falling_output_is_timed_at_half_swing():
+    trace = [(0.0, 1.2), (1.15, 0.6), (1.2, 0.12), (4.0, 0.0)]
+    passed, found = latch.judge(trace, 1.2, shape(1, 0), 0.0, limit=latch.Late(0.16, 0.5))
+    assert passed and found["delay_ns"] == pytest.approx(0.15)
+    assert latch.judge(trace, 1.2, shape(1, 0), 0.0, limit=latch.Late(0.14, 0.5))[0] is False
+
+
+@pytest.mark.parametrize("level, peak, passed", [(0, 0.119, True), (0, 0.121, False),
+                                                 (1, 1.081, True), (1, 1.079, False)])
+def test_output_that_keeps_its_level_may_move_a_tenth_of_vdd(level, peak, passed):
+    trace = [(0.0, 1.2 * level), (2.0, peak), (4.0, 1.2 * level)]
+    assert latch.judge(trace, 1.2, shape(level, level), 0.0)[0] is passed
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.13), (0.13, 0.05)])
+def test_largest_excursion_is_the_one_judged(first, second):
+    trace = [(0.0, 0.0), (1.0, first), (2.0, 0.0), (3.0, second), (3.5, 0.0)]
+    passed, found = latch.judge(trace, 1.2, shape(0, 0), 0.0)
+    assert not passed and found["excursion_v"] == pytest.approx(0.13)
+
+
+def test_excursion_before_the_start_or_after_the_stop_is_not_judged():
+    trace = [(0.0, 0.5), (0.5, 0.0), (4.0, 0.0), (4.5, 0.5)]
+    assert latch.judge(trace, 1.2, shape(0, 0), 0.5)[0] is True
+    with pytest.raises(CharacteriseError, match="no output samples"):
+        latch.judge(trace, 1.2, shape(0, 0, stop=0.2), 0.3)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no output trace"), ("", "is empty"),
+                                           ("1e-9 0.5\n2e-9 nan-ish\n", "unreadable line"),
+                                           ("1e-9\n", "unreadable line")])
+def test_missing_or_garbled_trace_stops_the_run(tmp_path, text, message):
+    path = tmp_path / "trace.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        latch.read_trace(path, "case")
+
+
+def test_trace_is_read_in_columns(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(" 0.00000000e+00  1.20000000e+00 \n 1.00000000e-10  1.10000000e+00 \n")
+    assert latch.read_trace(path, "case") == [(0.0, 1.2), (1e-10, 1.1)]
+
+
+@pytest.mark.parametrize("levels, unsettled", [({"X0": 0.119, "X1": 1.2}, []), ({"X0": 0.121, "X1": 1.2}, ["X0"]),
+                                               ({"X0": 0.0, "X1": 1.081}, []), ({"X0": 0.0, "X1": 1.079}, ["X1"]),
+                                               ({"X0": 0.6, "X1": 0.6}, ["X0", "X1"])])
+def test_storage_must_end_within_a_tenth_of_vdd_of_a_rail(levels, unsettled):
+    owner = latch.Latch(cell="case", enable="CLK", active=1, data="D", output="Q", expression="CLK",
+                        storage=("X0", "X1"))
+    assert latch.unsettled_nodes(owner, levels, 1.2) == unsettled
+
+
+def test_the_latch_reads_its_storage_from_the_cell_file():
+    cell = latch_cell()
+    cell.storage = ["X0", "X1", "X2", "X3"]
+    assert latch.read_latch(cell).storage == ("X0", "X1", "X2", "X3")
+
+
+@pytest.mark.parametrize("keeps, value", [(True, 0.102), (False, 0.1)])
+def test_a_kept_level_stands_two_picoseconds_beyond_its_least_passing_value(keeps, value):
+    found = latch.guarded(search.Boundary(value=0.1, failing=0.099, steps=9), keeps)
+    assert found.value == pytest.approx(value)
+    assert found.failing == pytest.approx(0.099)
+
+
+def test_early_data_ends_a_nanosecond_before_the_clock_edge(kit):
+    # ramps of 0.0186 / 0.6 and 2.5074 / 0.6 ns, half of each between the two centres
+    assert latch.early(kit, SLEWS[0], SLEWS[-1]) == pytest.approx((0.031 + 4.179) / 2 + 1.0)
+
+
+@pytest.mark.parametrize("check, value, before, after", [("setup", 1, 0, 1), ("setup", 0, 1, 0),
+                                                         ("hold", 1, 0, 0), ("hold", 0, 1, 1)])
+def test_latch_delay_runs_from_d(kit, check, value, before, after):
+    owner = latch.read_latch(latch_cell())
+    found = latch.layout(latch.Constraint(check, value), owner, kit, 1.2, SLEWS[0], SLEWS[0], -0.2, 0.2, 0.1)
+    assert (found.before, found.after) == (before, after)
+    change = found.data[1][0] + SLEWS[0] / 0.6 / 2
+    assert found.edge == pytest.approx(change)
+    assert found.enable[1][0] + SLEWS[0] / 0.6 / 2 - change == pytest.approx(0.1 if check == "setup" else -0.1)
+
+
+@pytest.mark.parametrize("check, value, after", [("setup", 1, 1), ("setup", 0, 0), ("hold", 1, 0), ("hold", 0, 1)])
+def test_gate_delay_runs_from_the_clock_edge(kit, check, value, after):
+    owner = latch.read_latch(gate_cell())
+    found = latch.layout(latch.Constraint(check, value), owner, kit, 1.2, SLEWS[0], SLEWS[0], -0.2, 0.2, 0.1)
+    assert (found.before, found.after) == (0, after)
+    assert found.edge == pytest.approx(found.enable[1][0] + SLEWS[0] / 0.6 / 2)
+    assert [level for _, level in found.enable] == [0.0, 0.0, 1.2]
+
+
 def test_pulse_narrower_than_its_ramps_is_a_triangle(kit):
     owner = latch.read_latch(latch_cell())
     shape = latch.layout(latch.Constraint("pulse", 1), owner, kit, 1.2, SLEWS[-1], SLEWS[-1], 0.0, 5.0, 1.0)

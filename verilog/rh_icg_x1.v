@@ -16,8 +16,8 @@ module rh_icg_x1 (GCLK, CLK, E);
   specify
     $width(posedge CLK, 0.7408);
     $width(negedge CLK, 0.5888);
-    $setup(E, posedge CLK, 0.6678);
-    $hold(posedge CLK, E, 0.1370);
+    $setup(E, posedge CLK, 0.7398);
+    $hold(posedge CLK, E, 0.1390);
     (CLK => GCLK) = (0.3903, 0.3611);
   endspecify
 endmodule

@@ -15,8 +15,8 @@ module rh_latp_x1 (Q, D, CLK);
 
   specify
     $width(posedge CLK, 0.7488);
-    $setup(D, negedge CLK, 0.6148);
-    $hold(negedge CLK, D, 0.1210);
+    $setup(D, negedge CLK, 0.6758);
+    $hold(negedge CLK, D, 0.1230);
     (D => Q) = (0.6236, 0.6238);
     (posedge CLK => (Q +: 1'b1)) = (0.6033, 0.6043);
   endspecify

@@ -22,6 +22,16 @@ GATE_SETTLE_NS = 4.0
 GATE_STEP_NS = 0.01
 CONSTRAINT_SETTLE_NS = 2.0
 CONSTRAINT_STAY_NS = 1.0
+# setup and hold allow the output a tenth more delay, and a tenth more time to come near its rail, than
+# early data gives; early data has finished its ramp this long before the clock edge starts, or starts
+# this long after it ends
+PUSH_OUT = 0.1
+EARLY_NS = 1.0
+# every trial must also end with the storage within a tenth of VDD of a rail, so that a state still
+# resolving at the end of the run is not taken for a kept one. An output that keeps its level does so up
+# to the point where the storage flips, and that point moved by less than 1 ps between time steps of 1,
+# 3.1 and 7.75 ps, so such a figure stands this far beyond the least value that kept the level
+KEEP_GUARD_NS = 0.002
 # the trial step is a quarter of the faster ramp, at most 20 ps; a step four times finer moved the
 # boundaries of rh_latp_x1 by 1 ps at most and took three times longer
 CONSTRAINT_STEP_NS = 0.02
@@ -48,6 +58,8 @@ class Latch:
     expression: str
     function: str = STATE
     gate: str = ""
+    # nets of the cell whose levels hold its state
+    storage: tuple = ()
 
     def level(self, active):
         return self.active if active else 1 - self.active
@@ -112,7 +124,7 @@ def read_latch(cellfile):
     active = 0 if match.group(1) else 1
     function, gate = latch_output(cellfile, enable, active, data)
     return Latch(cell=cellfile.name, enable=enable, active=active, data=data, output=outputs[0],
-                 expression=expression.strip(), function=function, gate=gate)
+                 expression=expression.strip(), function=function, gate=gate, storage=tuple(cellfile.storage))
 
 
 def statetable(latch):
@@ -601,6 +613,9 @@ class Layout:
     initial: int
     target: int
     step: float
+    edge: float = 0.0
+    before: int = 0
+    after: int = 0
 
 
 # a pulse from base to top whose first edge is centred on start, of the given width at half swing;
@@ -611,6 +626,10 @@ def pulse_points(start, width, ramp, base, top):
                 (start + width + ramp / 2, base)]
     apex = base + (top - base) * (width + ramp) / (2 * ramp)
     return [(start - ramp / 2, base), (start + width / 2, apex), (start + width + ramp / 2, base)]
+
+
+def trial_step(*ramps):
+    return max(min(min(ramps) / CONSTRAINT_STEPS_PER_RAMP, CONSTRAINT_STEP_NS), STEP_MIN_NS)
 
 
 def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, high, value):
@@ -626,8 +645,8 @@ def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, hig
         data = [(0.0, vdd * new)]
         judge = edge - enable_ramp / 2
         stop = edge + max(high, enable_ramp) + enable_ramp / 2 + CONSTRAINT_SETTLE_NS
-        step = max(min(enable_ramp / CONSTRAINT_STEPS_PER_RAMP, CONSTRAINT_STEP_NS), STEP_MIN_NS)
-        return Layout(enable=enable, data=data, stop=stop, judge=judge, initial=new, target=new, step=step)
+        return Layout(enable=enable, data=data, stop=stop, judge=judge, initial=new, target=new,
+                      step=trial_step(enable_ramp))
     if constraint.check == "pulse":
         data_ramp = kit.slews[0] / derate / share
         close = QUIET_NS + enable_ramp / 2
@@ -636,29 +655,36 @@ def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, hig
         enable = [(0.0, active), (close - enable_ramp / 2, active), (close + enable_ramp / 2, inactive)]
         enable += pulse_points(opening, value, enable_ramp, inactive, active)
         data = [(0.0, vdd * old), (change - data_ramp / 2, vdd * old), (change + data_ramp / 2, vdd * new)]
-        last = opening + max(high, enable_ramp) + enable_ramp / 2
+        judge = opening + max(high, enable_ramp) + enable_ramp / 2 + CONSTRAINT_SETTLE_NS
+        return Layout(enable=enable, data=data, stop=judge + CONSTRAINT_STAY_NS, judge=judge, initial=old,
+                      target=new, step=trial_step(enable_ramp, data_ramp))
+
+    data_ramp = constrained_slew / derate / share
+    if constraint.check == "setup":
+        close = QUIET_NS + max(enable_ramp / 2, data_ramp / 2 + max(high, 0.0))
+        change = close - value
+        latest = close - low
         target = new
-        ramps = (enable_ramp, data_ramp)
     else:
-        data_ramp = constrained_slew / derate / share
-        if constraint.check == "setup":
-            close = QUIET_NS + max(enable_ramp / 2, data_ramp / 2 + max(high, 0.0))
-            change = close - value
-            latest = close - low
-            target = new
-        else:
-            close = QUIET_NS + max(enable_ramp / 2, data_ramp / 2 - min(low, 0.0))
-            change = close + value
-            latest = close + high
-            target = old
-        enable = [(0.0, active), (close - enable_ramp / 2, active), (close + enable_ramp / 2, inactive)]
-        data = [(0.0, vdd * old), (change - data_ramp / 2, vdd * old), (change + data_ramp / 2, vdd * new)]
-        last = max(close + enable_ramp / 2, latest + data_ramp / 2)
-        ramps = (enable_ramp, data_ramp)
-    judge = last + CONSTRAINT_SETTLE_NS
-    step = max(min(min(ramps) / CONSTRAINT_STEPS_PER_RAMP, CONSTRAINT_STEP_NS), STEP_MIN_NS)
+        close = QUIET_NS + max(enable_ramp / 2, data_ramp / 2 - min(low, 0.0))
+        change = close + value
+        latest = close + high
+        target = old
+    enable = [(0.0, active), (close - enable_ramp / 2, active), (close + enable_ramp / 2, inactive)]
+    data = [(0.0, vdd * old), (change - data_ramp / 2, vdd * old), (change + data_ramp / 2, vdd * new)]
+    judge = max(close + enable_ramp / 2, latest + data_ramp / 2) + CONSTRAINT_SETTLE_NS
+
+    # a latch's delay runs from D, a clock gate's from its clock edge
     return Layout(enable=enable, data=data, stop=judge + CONSTRAINT_STAY_NS, judge=judge, initial=old,
-                  target=target, step=step)
+                  target=target, step=trial_step(enable_ramp, data_ramp), edge=close if latch.gate else change,
+                  before=latch.output_level(latch.level(True), old),
+                  after=latch.output_level(latch.level(False), target))
+
+
+def early(kit, related_slew, constrained_slew):
+    share = kit.edge("slew_upper_threshold_pct_rise") - kit.edge("slew_lower_threshold_pct_rise")
+    derate = kit.thresholds["slew_derate_from_library"]
+    return (related_slew + constrained_slew) / derate / share / 2 + EARLY_NS
 
 
 def constraint_deck(cellfile, netlist, corner, kit, latch, constraint, context):
@@ -681,42 +707,165 @@ def reaches(levels, vdd):
     return levels["high"] >= (1 - CAPTURE_SHARE) * vdd
 
 
-def trial(session, latch, kit, vdd, plan, value, count):
+# first time from start on that the trace passes level in the given direction, by linear interpolation
+def crossing(trace, level, rising, start):
+    previous = None
+    for time, value in trace:
+        if time >= start:
+            beyond = value >= level if rising else value <= level
+            if beyond:
+                if previous is None:
+                    return time
+                (time_before, value_before) = previous
+                return time_before + (time - time_before) * (level - value_before) / (value - value_before)
+            previous = (time, value)
+    return None
+
+
+def last_crossing(trace, level):
+    found = None
+    for (time_before, value_before), (time, value) in zip(trace, trace[1:]):
+        if (value_before < level) != (value < level):
+            found = time_before + (time - time_before) * (level - value_before) / (value - value_before)
+    return found
+
+
+# how late an output that changes may be, in ns after the reference edge: its last pass through half
+# swing, and the time from which it stays within a tenth of VDD of its new rail
+@dataclass(frozen=True)
+class Late:
+    delay: float
+    reach: float
+
+
+# an output that keeps its level may not leave it by more than a tenth of VDD. One that changes must end
+# within a tenth of VDD of its new rail, pass half swing for the last time no later than limit.delay after
+# the reference edge, and stay within a tenth of VDD of the rail from limit.reach on; with no limit
+# (early data), from where it first comes that near
+def judge(trace, vdd, shape, start, limit=None):
+    margin = CAPTURE_SHARE * vdd
+    window = [(time, value) for time, value in trace if start <= time <= shape.stop]
+    if not window:
+        raise CharacteriseError(f"no output samples between {start:.4g} and {shape.stop:.4g} ns")
+    rail = vdd * shape.after
+    if shape.before == shape.after:
+        excursion = max(abs(value - rail) for _, value in window)
+        return excursion <= margin, {"excursion_v": excursion}
+
+    rising = bool(shape.after)
+    middle = last_crossing(window, vdd / 2)
+    reached = crossing(window, rail - margin if rising else rail + margin, rising, start)
+    if middle is None or reached is None or abs(window[-1][1] - rail) > margin:
+        return False, {"delay_ns": None}
+    held = reached if limit is None else shape.edge + limit.reach
+    later = [abs(value - rail) for time, value in window if time >= held]
+    if not later:
+        raise CharacteriseError(f"no output samples after {held:.4g} ns")
+    excursion = max(later)
+    passed = excursion <= margin * (1 + 1e-9) and (limit is None or middle - shape.edge <= limit.delay)
+    return passed, {"delay_ns": middle - shape.edge, "reach_ns": reached - shape.edge, "excursion_v": excursion}
+
+
+def read_trace(path, context):
+    trace = []
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise CharacteriseError(f"{context}: no output trace ({error})") from None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise CharacteriseError(f"{context}: unreadable line {line!r} in {path}") from None
+        trace.append((time, value))
+    if not trace:
+        raise CharacteriseError(f"{context}: the output trace {path} is empty")
+    return trace
+
+
+def trial(session, latch, kit, vdd, plan, value, count, limit=None):
     ns = kit.scale["time"]
     shape = layout(plan["constraint"], latch, kit, vdd, plan["related_slew"], plan["constrained_slew"],
                    plan["low"], plan["high"], value)
     out = f"v({latch.output})"
+    label = f"trial {count} at {value:.6g} ns"
+    pulse = plan["constraint"].pulse
     commands = [f"alter @{source_name(latch.enable)}[pwl] = {vector(shape.enable, ns)}",
                 f"alter @{source_name(latch.data)}[pwl] = {vector(shape.data, ns)}",
-                f"tran {number(shape.step * ns)} {number(shape.stop * ns)}",
-                f"meas tran first_{count} find {out} at={number(QUIET_NS / 2 * ns)}",
-                f"meas tran low_{count} min {out} from={number(shape.judge * ns)} to={number(shape.stop * ns)}",
-                f"meas tran high_{count} max {out} from={number(shape.judge * ns)} to={number(shape.stop * ns)}"]
-    names = [f"first_{count}", f"low_{count}", f"high_{count}"]
-    values = session.ask(Point(label=f"trial {count} at {value:.6g} ns", commands=commands, figures=names))
+                f"tran {number(shape.step * ns)} {number(shape.stop * ns)}"]
+    if pulse:
+        commands += [f"meas tran low_{count} min {out} from={number(shape.judge * ns)} to={number(shape.stop * ns)}",
+                     f"meas tran high_{count} max {out} from={number(shape.judge * ns)} to={number(shape.stop * ns)}"]
+        names = [f"low_{count}", f"high_{count}"]
+    else:
+        # the storage is read at the end of the run, where an unresolved state is still off its rails
+        commands.append(f"wrdata trace.txt {out}")
+        names = [f"storage_{index}_{count}" for index in range(len(latch.storage))]
+        commands += [f"meas tran {name} find v(xcell.{node}) at={number((shape.stop - shape.step) * ns)}"
+                     for name, node in zip(names, latch.storage)]
+    commands.append(f"meas tran first_{count} find {out} at={number(QUIET_NS / 2 * ns)}")
+    values = session.ask(Point(label=label, commands=commands, figures=names + [f"first_{count}"]))
     first = values[f"first_{count}"]
     initial = latch.output_level(latch.level(True), shape.initial)
     if abs(first - vdd * initial) > CAPTURE_SHARE * vdd:
         raise CharacteriseError(f"{session.deck.context}: {latch.output} starts at {first:.4g} V, expected "
                                 f"{initial}; the latch did not follow {latch.data} while transparent")
-    levels = {"low": values[f"low_{count}"], "high": values[f"high_{count}"]}
-    if plan["constraint"].check == "pulse_out":
-        return reaches(levels, vdd), levels
-    return passes(levels, shape.target, vdd), levels
+    if pulse:
+        levels = {"low": values[f"low_{count}"], "high": values[f"high_{count}"]}
+        if plan["constraint"].check == "pulse_out":
+            return reaches(levels, vdd), levels
+        return passes(levels, shape.target, vdd), levels
+
+    trace = [(time / ns, level) for time, level in read_trace(Path(session.folder) / "trace.txt",
+                                                               f"{session.deck.context}, {label}")]
+    passed, found = judge(trace, vdd, shape, QUIET_NS / 2, limit)
+    unsettled = unsettled_nodes(latch, {node: values[name] for name, node in zip(names, latch.storage)}, vdd)
+    if unsettled:
+        found["unsettled"] = unsettled
+    return passed and not unsettled, found
+
+
+def unsettled_nodes(latch, levels, vdd):
+    """The storage nodes that end the run more than a tenth of VDD from both rails."""
+    return [node for node in latch.storage if min(abs(levels[node]), abs(levels[node] - vdd)) > CAPTURE_SHARE * vdd]
+
+
+def guarded(boundary, keeps):
+    if keeps:
+        boundary.value += KEEP_GUARD_NS
+    return boundary
 
 
 def search(session, latch, kit, vdd, plan, context):
     log = []
     current = dict(plan)
+    limit = None
+
+    # an output that changes is timed against early data at the same slews, with the bracket
+    # stretched so that the early edge lies inside the run
+    if not plan["constraint"].pulse:
+        value = early(kit, plan["related_slew"], plan["constrained_slew"])
+        reference = dict(plan, low=min(plan["low"], value), high=max(plan["high"], value))
+        passed, found = trial(session, latch, kit, vdd, reference, value, 0)
+        log.append({"value_ns": value, "reference": True, "passed": passed, **found})
+        if not passed or found.get("delay_ns", 1.0) <= 0:
+            Path(session.folder, "trials.json").write_text(json.dumps(log, indent=1) + "\n")
+            raise CharacteriseError(f"{context}: with early data {latch.output} does not settle at its level, "
+                                    f"or the storage does not, or the delay is not positive ({found})")
+        if "delay_ns" in found:
+            limit = Late(delay=(1 + PUSH_OUT) * found["delay_ns"], reach=(1 + PUSH_OUT) * found["reach_ns"])
 
     # the edges are placed from the bracket, so they move only while it widens
     def moved(low, high):
         current.update(low=low, high=high)
 
     def oracle(value):
-        passed, levels = trial(session, latch, kit, vdd, current, value, len(log))
+        passed, found = trial(session, latch, kit, vdd, current, value, len(log), limit)
         log.append({"value_ns": value, "passed": passed, "low_ns": current["low"], "high_ns": current["high"],
-                    **levels})
+                    **found})
         return passed
 
     try:
@@ -724,4 +873,4 @@ def search(session, latch, kit, vdd, plan, context):
                        floor=0.0 if plan["constraint"].pulse else None, moved=moved)
     finally:
         Path(session.folder, "trials.json").write_text(json.dumps(log, indent=1) + "\n")
-    return found
+    return guarded(found, keeps=limit is None and not plan["constraint"].pulse)

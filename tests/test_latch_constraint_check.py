@@ -1,4 +1,4 @@
-"""Second simulation of the typical setup time of D to the falling edge of CLK in rh_latp_x1."""
+"""Second simulation of the typical setup and hold of D to the falling edge of CLK in rh_latp_x1."""
 
 from pathlib import Path
 
@@ -8,12 +8,13 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "rh_latp_x1_setup_check.sp"
+DECK = ROOT / "benches" / "rh_latp_x1_constraint_check.sp"
 NETLIST = ROOT / "build" / "extracted" / "rh_latp_x1.spice"
 LIBERTY = ROOT / "lib" / "typ_1p20V_25C" / "surhlatch_typ_1p20V_25C.lib"
 
-FIGURES = ("setup_rise_ps", "setup_fall_ps")
-TABLES = {"setup_rise_ps": "rise_constraint", "setup_fall_ps": "fall_constraint"}
+FIGURES = ("setup_rise_ps", "setup_fall_ps", "hold_rise_ps", "hold_fall_ps")
+TABLES = {"setup_rise_ps": ("setup_falling", "rise_constraint"), "setup_fall_ps": ("setup_falling", "fall_constraint"),
+          "hold_rise_ps": ("hold_falling", "rise_constraint"), "hold_fall_ps": ("hold_falling", "fall_constraint")}
 SLEW_NS = 0.0186
 
 RELATIVE = 0.05
@@ -27,12 +28,11 @@ def read_liberty():
 
     cell = select_cell(library, "rh_latp_x1")
     pin_d = select_pin(cell, "D")
-    arcs = [timing for timing in pin_d.get_groups("timing")
-            if timing["timing_type"] == "setup_falling" and timing["related_pin"] == "CLK"]
-    assert len(arcs) == 1, f"expected one setup_falling arc from CLK on D, found {len(arcs)}"
-
     figures = {}
-    for name, table in TABLES.items():
+    for name, (kind, table) in TABLES.items():
+        arcs = [timing for timing in pin_d.get_groups("timing")
+                if timing["timing_type"] == kind and timing["related_pin"] == "CLK"]
+        assert len(arcs) == 1, f"expected one {kind} arc from CLK on D, found {len(arcs)}"
         groups = arcs[0].get_groups(table)
         assert len(groups) == 1, f"expected one {table} table, found {len(groups)}"
         assert groups[0].get_array("index_1")[0][0] == pytest.approx(SLEW_NS)
@@ -56,7 +56,7 @@ def mismatches(bench, liberty):
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    return run_deck(DECK, NETLIST, tmp_path_factory.mktemp("rh_latp_x1_setup_check"), FIGURES)
+    return run_deck(DECK, NETLIST, tmp_path_factory.mktemp("rh_latp_x1_constraint_check"), FIGURES)
 
 
 @pytest.fixture(scope="module")
@@ -68,14 +68,16 @@ def test_bench_matches_liberty(bench, liberty):
     assert mismatches(bench, liberty) == []
 
 
-def test_comparison_rejects_swapped_and_scaled_setup(bench, liberty):
-    # a swap can only be caught where the rise and fall setup times differ by more than the tolerance
-    spread = abs(liberty["setup_rise_ps"] - liberty["setup_fall_ps"])
-    assert spread > max(tolerance(liberty[name]) for name in FIGURES)
-
-    swapped = dict(bench, setup_rise_ps=bench["setup_fall_ps"], setup_fall_ps=bench["setup_rise_ps"])
+@pytest.mark.parametrize("first, second", [("setup_rise_ps", "setup_fall_ps"), ("hold_rise_ps", "hold_fall_ps"),
+                                           ("setup_rise_ps", "hold_rise_ps")])
+def test_comparison_rejects_swapped_edges_and_checks(bench, liberty, first, second):
+    # a swap can only be caught where the two figures differ by more than the tolerance
+    assert abs(liberty[first] - liberty[second]) > max(tolerance(liberty[name]) for name in (first, second))
+    swapped = dict(bench, **{first: bench[second], second: bench[first]})
     assert len(mismatches(swapped, liberty)) == 2
 
+
+def test_comparison_rejects_scaled_figures(bench, liberty):
     for name in FIGURES:
         for factor in (2.0, 0.5):
             scaled = dict(bench, **{name: factor * bench[name]})
