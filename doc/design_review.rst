@@ -360,3 +360,8 @@ The library was built as a new user would build it: a clean clone, an empty HOME
      - high
      - Searched with 10% push-out and 10% of VDD excursion, as the library description defines.
      - Spec rows latp_* and icg_* (``python3 -m surhlatch.setuphold``).
+   * - U10
+     - Strikes on cn and cp of rh_icg_x1 move GCLK; no document named the 1 fF load behind constraints and pulse widths.
+     - medium
+     - The specification and library description name both and advise buffering GCLK.
+     - Upset study, rows cn and cp.

@@ -236,7 +236,7 @@ rh_ckmux2_x1 is an AOI22 between A0 with the inverted S and A1 with S, followed 
 rh_icg_x1 against sg13g2_lgcp_1
 -------------------------------
 
-rh_icg_x1 holds E in the DICE latch of rh_latp_x1, transparent while CLK is low. Each half of the write path has its own clock driver and a NAND of CLK with its own storage node (X0 or X2), and a C-element with a weak keeper joins the two NAND outputs at GCLK, so that a strike on one storage, clock or NAND node leaves GCLK where it is. GCLK is undefined after power-up until the first phase with CLK low, because the storage can come up holding 1 (sg13g2_lgcp_1 comes up with GCLK low).
+rh_icg_x1 holds E in the DICE latch of rh_latp_x1, transparent while CLK is low. Each half of the write path has its own clock driver and a NAND of CLK with its own storage node (X0 or X2), and a C-element with a weak keeper joins the two NAND outputs at GCLK, so that a strike on one storage, clock or NAND node leaves GCLK where it is, except a strike on cn or cp, the inner nodes of the C-element's stacks. Such a strike moves GCLK at 113.4 fC (cn) and 89.37 fC (cp) at typ_1p20V_25C, and at 358.7 and 102.3 fC at slow_1p08V_125C (upset study, rows cn and cp of rh_icg_x1). GCLK is undefined after power-up until the first phase with CLK low, because the storage can come up holding 1 (sg13g2_lgcp_1 comes up with GCLK low).
 
 The delays are taken at the middle of the tables (input slew 0.3294 ns, load 0.0648 pF) and the constraints at the first point of their 2 by 2 grid (both slews 0.0186 ns). The figures of rh_icg_x1 come from the Liberty that ``make characterise`` writes from the extracted netlist, and those of sg13g2_lgcp_1 from the kit's Liberty, interpolated where its load axis differs. The critical charges are those of ``make upset`` (doc/upset.rst), for each node the least over its own strike and the pair strikes that hold its drains, against the weakest node of the kit cell.
 
@@ -294,7 +294,7 @@ The delays are taken at the middle of the tables (input slew 0.3294 ns, load 0.0
      - 25.5
      - 6.92 (net1)
 
-rh_icg_x1 takes 4.6 times the area of sg13g2_lgcp_1 and about 15% more delay, and its clock energy and CLK capacitance are several times the kit's. At typ the window in which E may not change is 90 ps wide for E rising and 116 ps for E falling, against 48.6 and 44.1 ps for sg13g2_lgcp_1. Every listed node beats the weakest node of the kit cell at both corners.
+rh_icg_x1 takes 4.6 times the area of sg13g2_lgcp_1 and about 15% more delay, and its clock energy and CLK capacitance are several times the kit's. The setup, hold and minimum CLK pulses of rh_icg_x1 are found with 1 fF on GCLK, the first load of the delay tables. A more heavily loaded GCLK needs a wider CLK high pulse than the table gives, so GCLK is meant to drive a clock buffer such as rh_buf_x4, as in the test block. At typ the window in which E may not change is 90 ps wide for E rising and 116 ps for E falling, against 48.6 and 44.1 ps for sg13g2_lgcp_1. Every listed node beats the weakest node of the kit cell at both corners.
 
 Clock switching
 ---------------

@@ -32,7 +32,7 @@ A floor plan that puts the two drains of every pair in different compartments pl
 Clock gate output
 -----------------
 
-The output of rh_icg_x1 must not move after a strike on any single node other than GCLK itself while CLK is high, whether the gate is open or closed. GCLK carries the drains of the C-element, so a strike there moves it like the output of any gate; the upset study strikes it as the output node and reports it against the output of sg13g2_lgcp_1. A single chain from the storage to GCLK (an output stage on X0 and X2, then a NAND with CLK and an inverter) cannot meet this, because every node of the chain after the output stage drives GCLK alone while CLK is high. The gate therefore ANDs CLK with each storage node of the pair separately and joins the two results only at the output. One NAND takes CLK and X0 (output gn_a), another takes CLK and X2 (output gn_b), and GCLK is driven by a C-element on gn_a and gn_b with a weak keeper, so that GCLK changes only when both NAND outputs agree. A strike on X0, on gn_a or on a clock node of half A moves one NAND output only, and the C-element holds GCLK.
+The output of rh_icg_x1 must not move after a strike on any single node other than GCLK itself and the inner nodes cn and cp of the C-element while CLK is high, whether the gate is open or closed. cn and cp lie between the two devices of each stack of the C-element. A strike drives cn below VSS, turns on the upper NMOS of its stack and pulls GCLK down while CLK is high, and one on cp pulls GCLK up in the same way; the upset study gives the charges at which each moves GCLK. GCLK carries the drains of the C-element, so a strike there moves it like the output of any gate; the upset study strikes it as the output node and reports it against the output of sg13g2_lgcp_1. A single chain from the storage to GCLK (an output stage on X0 and X2, then a NAND with CLK and an inverter) cannot meet this, because every node of the chain after the output stage drives GCLK alone while CLK is high. The gate therefore ANDs CLK with each storage node of the pair separately and joins the two results only at the output. One NAND takes CLK and X0 (output gn_a), another takes CLK and X2 (output gn_b), and GCLK is driven by a C-element on gn_a and gn_b with a weak keeper, so that GCLK changes only when both NAND outputs agree. A strike on X0, on gn_a or on a clock node of half A moves one NAND output only, and the C-element holds GCLK.
 
 gn_a and gn_b are struck as clock nodes. They form a same-value pair, and gn_a pairs with X2 and gn_b with X0 as adjacent pairs, because a strike on both nodes of such a pair moves both NAND outputs. Each NAND sits in the compartment of the clock driver of its half.
 
