@@ -46,3 +46,13 @@ def parse_figures(text, names, log="the ngspice output"):
             pytest.fail(f"{name} = {found[0]} is not a number, log in {log}")
         figures[name] = float(found[0])
     return figures
+
+
+def mismatches(bench, liberty, names, tolerance):
+    """The figures that a bench and the Liberty give further apart than tolerance(name, liberty value)."""
+    found = []
+    for name in names:
+        allowed = tolerance(name, liberty[name])
+        if abs(bench[name] - liberty[name]) > allowed:
+            found.append(f"{name}: bench {bench[name]:.4g}, Liberty {liberty[name]:.4g}, tolerance {allowed:.3g}")
+    return found

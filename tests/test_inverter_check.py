@@ -15,6 +15,7 @@ presents the full Cox W L only while it is inverted, which is part of the swing.
 from pathlib import Path
 
 import pytest
+import benchrun
 from benchrun import run_deck
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
@@ -56,17 +57,14 @@ def read_liberty():
     return figures
 
 
+def tolerance(name, value):
+    if name == "cap_a_ff":
+        return CAP_RELATIVE * abs(value)
+    return max(DELAY_RELATIVE * abs(value), DELAY_ABSOLUTE_PS)
+
+
 def mismatches(bench, liberty):
-    found = []
-    for name in FIGURES:
-        if name == "cap_a_ff":
-            tolerance = CAP_RELATIVE * abs(liberty[name])
-        else:
-            tolerance = max(DELAY_RELATIVE * abs(liberty[name]), DELAY_ABSOLUTE_PS)
-        if abs(bench[name] - liberty[name]) > tolerance:
-            found.append(f"{name}: bench {bench[name]:.4g}, Liberty {liberty[name]:.4g}, "
-                         f"tolerance {tolerance:.3g}")
-    return found
+    return benchrun.mismatches(bench, liberty, FIGURES, tolerance)
 
 
 @pytest.fixture(scope="module")

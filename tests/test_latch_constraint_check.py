@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import pytest
+import benchrun
 from benchrun import run_deck
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
@@ -46,12 +47,7 @@ def tolerance(value):
 
 
 def mismatches(bench, liberty):
-    found = []
-    for name in FIGURES:
-        if abs(bench[name] - liberty[name]) > tolerance(liberty[name]):
-            found.append(f"{name}: bench {bench[name]:.4g} ps, Liberty {liberty[name]:.4g} ps, "
-                         f"tolerance {tolerance(liberty[name]):.3g} ps")
-    return found
+    return benchrun.mismatches(bench, liberty, FIGURES, lambda name, value: tolerance(value))
 
 
 @pytest.fixture(scope="module")
