@@ -14,7 +14,6 @@ command bench is given, or from the options.
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,9 +23,10 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from surhlatch import ROOT, cores
+from surhlatch import ROOT, cellfile, cores
+from surhlatch.cellfile import CellFileError
 from surhlatch.characterise import CharacteriseError
-from surhlatch.characterise.spice import error_lines, ngspice_path, number, spiceinit
+from surhlatch.characterise.spice import error_lines, ngspice_path, number, read_netlist, spiceinit
 from surhlatch.glitch import WaveformError, read_waveform
 
 CLOCK = "CLK"
@@ -229,11 +229,11 @@ def timing(data_ramp, clock_ramp, offsets):
 
 
 def ports(netlist, name):
-    text = Path(netlist).read_text(errors="replace") if Path(netlist).is_file() else ""
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise WindowError(f"{netlist}: no .subckt {name}")
-    return [word for word in match.group(1).split() if "=" not in word]
+    """The ports of the netlist's one subcircuit, which must be the cell's, in its own order."""
+    try:
+        return read_netlist(netlist, cellfile.read(name)).ports
+    except (CharacteriseError, CellFileError) as error:
+        raise WindowError(str(error)) from error
 
 
 def pwl(points):
@@ -428,14 +428,16 @@ def check(name, vdd, liberty, header, netlist, folder, workers=None):
 
 def measure_all(runs, paths, cell, vdd):
     """Early data first, for the time from which each output that changes is held to its rail."""
-    entries = {}
-    for run, path in zip(runs, paths):
-        if run.reference:
-            entries[run.key] = measure(path, run, cell, vdd).entry
+    early = {index: measure(path, run, cell, vdd) for index, (run, path) in enumerate(zip(runs, paths))
+             if run.reference}
+    entries = {runs[index].key: found.entry for index, found in early.items()}
     measures = []
-    for run, path in zip(runs, paths):
+    for index, (run, path) in enumerate(zip(runs, paths)):
+        if index in early:
+            measures.append(early[index])
+            continue
         since = None
-        if not run.reference and cell.delayed(run.check, run.edge):
+        if cell.delayed(run.check, run.edge):
             if entries.get(run.key) is None:
                 raise WindowError(f"{run.label}: with early data {cell.output} never comes near its rail")
             since = (1 + PUSH_OUT) * entries[run.key]

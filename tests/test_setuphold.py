@@ -265,6 +265,15 @@ def test_the_worst_run_is_the_greatest_in_either_order(values):
     assert worst(results(values))["setup_delay_pct"].value == 12.0
 
 
+def test_a_missing_netlist_or_one_of_another_cell_fails(tmp_path):
+    with pytest.raises(WindowError, match="not found"):
+        setuphold.ports(tmp_path / "none.spice", "rh_icg_x1")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt rh_inv_x1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(WindowError, match="is not rh_icg_x1"):
+        setuphold.ports(other, "rh_icg_x1")
+
+
 def test_the_command_fails_without_a_corner(tmp_path, monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)

@@ -632,10 +632,14 @@ def trial_step(*ramps):
     return max(min(min(ramps) / CONSTRAINT_STEPS_PER_RAMP, CONSTRAINT_STEP_NS), STEP_MIN_NS)
 
 
-def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, high, value):
+def full_ramp(kit, slew):
+    """The linear ramp over the full swing whose 20% to 80% time, derated, is the slew."""
     share = kit.edge("slew_upper_threshold_pct_rise") - kit.edge("slew_lower_threshold_pct_rise")
-    derate = kit.thresholds["slew_derate_from_library"]
-    enable_ramp = related_slew / derate / share
+    return slew / kit.thresholds["slew_derate_from_library"] / share
+
+
+def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, high, value):
+    enable_ramp = full_ramp(kit, related_slew)
     active, inactive = vdd * latch.level(True), vdd * latch.level(False)
     old, new = 1 - constraint.value, constraint.value
 
@@ -648,7 +652,7 @@ def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, hig
         return Layout(enable=enable, data=data, stop=stop, judge=judge, initial=new, target=new,
                       step=trial_step(enable_ramp))
     if constraint.check == "pulse":
-        data_ramp = kit.slews[0] / derate / share
+        data_ramp = full_ramp(kit, kit.slews[0])
         close = QUIET_NS + enable_ramp / 2
         change = close + enable_ramp / 2 + PULSE_GAP_NS + data_ramp / 2
         opening = change + data_ramp / 2 + PULSE_GAP_NS + enable_ramp / 2
@@ -659,7 +663,7 @@ def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, hig
         return Layout(enable=enable, data=data, stop=judge + CONSTRAINT_STAY_NS, judge=judge, initial=old,
                       target=new, step=trial_step(enable_ramp, data_ramp))
 
-    data_ramp = constrained_slew / derate / share
+    data_ramp = full_ramp(kit, constrained_slew)
     if constraint.check == "setup":
         close = QUIET_NS + max(enable_ramp / 2, data_ramp / 2 + max(high, 0.0))
         change = close - value
@@ -682,9 +686,7 @@ def layout(constraint, latch, kit, vdd, related_slew, constrained_slew, low, hig
 
 
 def early(kit, related_slew, constrained_slew):
-    share = kit.edge("slew_upper_threshold_pct_rise") - kit.edge("slew_lower_threshold_pct_rise")
-    derate = kit.thresholds["slew_derate_from_library"]
-    return (related_slew + constrained_slew) / derate / share / 2 + EARLY_NS
+    return full_ramp(kit, related_slew + constrained_slew) / 2 + EARLY_NS
 
 
 def constraint_deck(cellfile, netlist, corner, kit, latch, constraint, context):
